@@ -1,0 +1,239 @@
+// macro_job: bench logic (not product) for the whole-macro ngspice run.
+// It runs inside ngspice through the d_cosim code model (Icarus, ivlng).
+//
+// After reset it programs 16 bits one after another with af_seq (row r,
+// column r mod 8, r = 0 .. 15), then reads all 16 rows one after another:
+// a = row is set while RE is low, RE is held high for T_READ cycles, and at
+// the edge that ends the read (T_READ cycles after RE rose, the same moment
+// af_seq samples DO in its verify read) RE falls and `strobe` rises for one
+// cycle; the deck samples DO at the rising edge of strobe. RE stays low for
+// T_RGAP cycles between reads. Then `finished` rises and stays high.
+//
+// It also samples DO itself at each strobe edge and counts the bits that
+// differ from the expected pattern (row r: only bit r mod 8 set); an
+// unknown DO bit (adc_bridge gives X between its thresholds) counts as an
+// error.
+//
+// Defaults are for a 20 ns clock: P = 25 cycles (500 ns first pulse, then 1,
+// 2, 4, 8 us), T_VPP_UP = T_VPP_DOWN = 15 cycles (300 ns), T_SETUP = 3,
+// T_READ = 2 (40 ns from RE to the sample), T_RGAP = 2. The d_cosim top below
+// sets them for the 10 MHz clock of the whole-macro run (same times).
+//
+// Power-up: af_seq needs rst_n low for at least T_VPP_DOWN + 1 = 16 clock
+// cycles before all its outputs are known (see af_seq); the deck holds
+// rst_n low for longer than that.
+//
+// d_cosim wrapper: one input vector, one output vector. ivlng maps the
+// vector ports MSB first: element 0 of the d_cosim instance's input list is
+// din[9], element 0 of its output list is dout[27]. Bit order:
+//   din[9]      clk
+//   din[8]      rst_n
+//   din[7:0]    do[7:0]   (the macro's DO, addressed row)
+//   dout[27:24] a[3:0]
+//   dout[23:21] c[2:0]
+//   dout[20]    re
+//   dout[19]    pgm
+//   dout[18]    pp
+//   dout[17]    vpp_req
+//   dout[16]    strobe    (one cycle; its rising edge is the DO sample moment)
+//   dout[15]    finished
+//   dout[14]    fail_any  (some bit failed after all retries)
+//   dout[13]    err_any   (some bit read back wrong in the read phase)
+//   dout[12:8]  fail_cnt[4:0]  (bits that failed to program, 0 .. 16)
+//   dout[7:0]   err_cnt[7:0]   (bits read wrong in the read phase, 0 .. 128)
+
+`timescale 1ns / 1ps
+
+module macro_job #(
+    parameter integer T_SETUP    = 3,
+    parameter integer T_VPP_UP   = 15,
+    parameter integer P          = 25,
+    parameter integer T_VPP_DOWN = 15,
+    parameter integer T_REC      = 2,
+    parameter integer T_READ     = 2,
+    parameter integer T_RGAP     = 2,
+    parameter integer MAX_RETRY  = 4
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [7:0] do_i,
+    output logic [3:0] a,
+    output logic [2:0] c,
+    output logic       re,
+    output logic       pgm,
+    output logic       pp,
+    output logic       vpp_req,
+    output logic       strobe,
+    output logic       finished,
+    output logic       fail_any,
+    output logic       err_any,
+    output logic [4:0] fail_cnt,
+    output logic [7:0] err_cnt
+);
+
+    // ---- the sequencer ----
+    logic       s_start;
+    logic [3:0] s_row;
+    logic [2:0] s_col;
+    logic [3:0] s_a;
+    logic [2:0] s_c;
+    logic       s_re, s_pgm, s_pp, s_vpp_req, s_busy, s_done, s_fail;
+    logic [7:0] s_rdata;
+    logic [2:0] s_npulse;
+
+    af_seq #(.T_SETUP(T_SETUP), .T_VPP_UP(T_VPP_UP), .P(P), .T_VPP_DOWN(T_VPP_DOWN),
+             .T_REC(T_REC), .T_READ(T_READ), .MAX_RETRY(MAX_RETRY)) u_seq (
+        .clk(clk), .rst_n(rst_n), .start(s_start), .row(s_row), .col(s_col), .dout(do_i),
+        .a(s_a), .c(s_c), .re(s_re), .pgm(s_pgm), .pp(s_pp), .vpp_req(s_vpp_req),
+        .busy(s_busy), .done(s_done), .fail(s_fail), .rdata(s_rdata), .npulse(s_npulse));
+
+    // ---- the job ----
+    typedef enum logic [2:0] {
+        J_WAITSEQ = 3'd0,   // after reset: wait for the sequencer's orderly exit
+        J_START   = 3'd1,   // one-cycle start of bit r
+        J_PROG    = 3'd2,   // wait for done or fail of bit r
+        J_RSET    = 3'd3,   // a = r, RE low
+        J_RON     = 3'd4,   // RE high for T_READ cycles
+        J_ROFF    = 3'd5,   // RE low T_RGAP cycles (strobe in the first)
+        J_FIN     = 3'd6
+    } job_t;
+
+    job_t       st;
+    logic [3:0] r;
+    logic [3:0] cnt;
+    logic       rd_phase;   // pins from the job's read logic, not af_seq
+    logic [3:0] rd_a;
+    logic       rd_re;
+
+    // expected row data: only bit r mod 8 programmed
+    wire  [7:0] expect_row = 8'b1 << r[2:0];
+
+    // count of bits in a row that are not exactly as expected (X counts)
+    function automatic logic [3:0] row_errors(input logic [7:0] got, input logic [7:0] exp);
+        row_errors = 4'd0;
+        for (int i = 0; i < 8; i++)
+            if (got[i] !== exp[i]) row_errors = row_errors + 4'd1;
+    endfunction
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            st       <= J_WAITSEQ;
+            r        <= 4'd0;
+            cnt      <= 4'd0;
+            s_start  <= 1'b0;
+            s_row    <= 4'd0;
+            s_col    <= 3'd0;
+            rd_phase <= 1'b0;
+            rd_a     <= 4'd0;
+            rd_re    <= 1'b0;
+            strobe   <= 1'b0;
+            finished <= 1'b0;
+            fail_cnt <= 5'd0;
+            err_cnt  <= 8'd0;
+        end else begin
+            s_start <= 1'b0;
+            strobe  <= 1'b0;
+            case (st)
+                J_WAITSEQ: if (!s_busy) st <= J_START;
+
+                J_START: begin
+                    s_row   <= r;
+                    s_col   <= r[2:0];
+                    s_start <= 1'b1;
+                    cnt     <= 4'd2;          // start seen, then busy high
+                    st      <= J_PROG;
+                end
+
+                J_PROG: begin
+                    if (cnt != 0) cnt <= cnt - 1'b1;
+                    else if (!s_busy && (s_done || s_fail)) begin
+                        if (s_fail) fail_cnt <= fail_cnt + 5'd1;
+                        if (r == 4'd15) begin
+                            r        <= 4'd0;
+                            rd_phase <= 1'b1;
+                            rd_a     <= 4'd0;
+                            cnt      <= 4'(T_RGAP - 1);
+                            st       <= J_RSET;
+                        end else begin
+                            r  <= r + 1'b1;
+                            st <= J_START;
+                        end
+                    end
+                end
+
+                J_RSET: begin                 // address settles while RE is low
+                    if (cnt != 0) cnt <= cnt - 1'b1;
+                    else begin
+                        rd_re <= 1'b1;
+                        cnt   <= 4'(T_READ - 1);
+                        st    <= J_RON;
+                    end
+                end
+
+                J_RON: begin
+                    if (cnt != 0) cnt <= cnt - 1'b1;
+                    else begin
+                        rd_re   <= 1'b0;
+                        strobe  <= 1'b1;
+                        err_cnt <= err_cnt + 8'(row_errors(do_i, expect_row));
+                        cnt     <= 4'(T_RGAP - 1);
+                        st      <= J_ROFF;
+                    end
+                end
+
+                J_ROFF: begin
+                    if (cnt != 0) cnt <= cnt - 1'b1;
+                    else if (r == 4'd15) begin
+                        finished <= 1'b1;
+                        st       <= J_FIN;
+                    end else begin
+                        r     <= r + 1'b1;
+                        rd_a  <= r + 1'b1;
+                        cnt   <= 4'(T_RGAP - 1);
+                        st    <= J_RSET;
+                    end
+                end
+
+                J_FIN: ;
+
+                default: st <= J_FIN;
+            endcase
+        end
+    end
+
+    // Pins: af_seq in the program phase, the read logic after it (af_seq is
+    // idle then, with pgm, pp and vpp_req low).
+    assign a        = rd_phase ? rd_a  : s_a;
+    assign c        = rd_phase ? 3'd0  : s_c;
+    assign re       = rd_phase ? rd_re : s_re;
+    assign pgm      = s_pgm;
+    assign pp       = s_pp;
+    assign vpp_req  = s_vpp_req;
+    assign fail_any = (fail_cnt != 5'd0);
+    assign err_any  = (err_cnt != 8'd0);
+
+endmodule
+
+// The d_cosim top: one input vector, one output vector (bit order above).
+module macro_job_cosim (
+    input  wire [9:0]  din,
+    output wire [27:0] dout
+);
+    wire [3:0] a;
+    wire [2:0] c;
+    wire       re, pgm, pp, vpp_req, strobe, finished, fail_any, err_any;
+    wire [4:0] fail_cnt;
+    wire [7:0] err_cnt;
+
+    // 10 MHz clock in the whole-macro run (fewer analog breakpoints than 50 MHz):
+    // P = 5 cycles (500 ns, then 1, 2, 4, 8 us), VPP waits 300 ns, RE to sample 100 ns.
+    macro_job #(.T_SETUP(1), .T_VPP_UP(3), .P(5), .T_VPP_DOWN(3), .T_REC(1),
+                .T_READ(1), .T_RGAP(1)) u_job (
+        .clk(din[9]), .rst_n(din[8]), .do_i(din[7:0]),
+        .a(a), .c(c), .re(re), .pgm(pgm), .pp(pp), .vpp_req(vpp_req),
+        .strobe(strobe), .finished(finished), .fail_any(fail_any), .err_any(err_any),
+        .fail_cnt(fail_cnt), .err_cnt(err_cnt));
+
+    assign dout = {a, c, re, pgm, pp, vpp_req, strobe, finished, fail_any, err_any,
+                   fail_cnt, err_cnt};
+endmodule

@@ -1,0 +1,80 @@
+adafuse read1: a row of eight programmed bits, filaments from 300 ohm up to rfil_read
+* One af_row with its eight senses, read through the read-window timer af_rdctl and
+* loaded by the eight column multiplexers (af_colmux, the next stage). Read level:
+* VPP = VMID = vread, VRB = vrb, IREF 10 uA. Inputs come from sources at VMID level
+* through 1 kOhm with 200 ps edges. Bit C has filament rfC, geometric from 300 ohm to
+* rfil_read (bit 7). Figures: errors (bits not latched as 1 at the window's end) and
+* s_worst_v (the highest sense node among the bits when the latch closes).
+.param rfil_read=20000
+.include cells/af_row.spice
+Vpp vpp 0 {vread}
+Vmid vmid 0 {vread}
+Vrb vrb 0 {vrb}
+Iref 0 iref 10u
+Vpgm pgmd 0 0
+Rpgm pgmd pgm 1k
+Vpp_ ppd 0 0
+Rpp_ ppd pp 1k
+Vk kd 0 0
+Rk kd k 1k
+Vsel seld 0 {vread}
+Rsel seld sel 1k
+Vre red 0 pulse(0 {vread} 5n 200p 200p 60n 200n)
+Rre red re 1k
+XRC re sen lat vmid 0 af_rdctl
+XL vgl iref pbs pgm vpp vmid vrb 0 af_limiter
+XROW sel pgm sen bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7
++ d0 d1 d2 d3 d4 d5 d6 d7 vgl pbs vpp vmid vrb 0 af_row
++ prog0=1 prog1=1 prog2=1 prog3=1 prog4=1 prog5=1 prog6=1 prog7=1
++ rf0=300 rf1={300*pow(rfil_read/300,1/7)} rf2={300*pow(rfil_read/300,2/7)} rf3={300*pow(rfil_read/300,3/7)}
++ rf4={300*pow(rfil_read/300,4/7)} rf5={300*pow(rfil_read/300,5/7)} rf6={300*pow(rfil_read/300,6/7)} rf7={rfil_read}
+* column drivers in read: SL tied low by af_sldrv, BL held by af_bldrv (H domain collapsed)
+XSD0 sl0 k pgm pp vmid vrb 0 af_sldrv
+XSD1 sl1 k pgm pp vmid vrb 0 af_sldrv
+XSD2 sl2 k pgm pp vmid vrb 0 af_sldrv
+XSD3 sl3 k pgm pp vmid vrb 0 af_sldrv
+XSD4 sl4 k pgm pp vmid vrb 0 af_sldrv
+XSD5 sl5 k pgm pp vmid vrb 0 af_sldrv
+XSD6 sl6 k pgm pp vmid vrb 0 af_sldrv
+XSD7 sl7 k pgm pp vmid vrb 0 af_sldrv
+XBD0 vpp bl0 vpp vmid 0 af_bldrv
+XBD1 vpp bl1 vpp vmid 0 af_bldrv
+XBD2 vpp bl2 vpp vmid 0 af_bldrv
+XBD3 vpp bl3 vpp vmid 0 af_bldrv
+XBD4 vpp bl4 vpp vmid 0 af_bldrv
+XBD5 vpp bl5 vpp vmid 0 af_bldrv
+XBD6 vpp bl6 vpp vmid 0 af_bldrv
+XBD7 vpp bl7 vpp vmid 0 af_bldrv
+* next stage: one column multiplexer a column, this row as its row 0, the other inputs parked high
+XM0 d0 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q0 qb0 vmid 0 af_colmux
+XM1 d1 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q1 qb1 vmid 0 af_colmux
+XM2 d2 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q2 qb2 vmid 0 af_colmux
+XM3 d3 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q3 qb3 vmid 0 af_colmux
+XM4 d4 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q4 qb4 vmid 0 af_colmux
+XM5 d5 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q5 qb5 vmid 0 af_colmux
+XM6 d6 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q6 qb6 vmid 0 af_colmux
+XM7 d7 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q7 qb7 vmid 0 af_colmux
+.tran 20p 80n
+.control
+run
+let vh = v(vmid)[0]/2
+meas tran tlat when v(lat)=$&vh fall=1
+let tq = tlat + 2n
+let errors = 0
+let s_worst_v = 0
+foreach c 0 1 2 3 4 5 6 7
+  meas tran qv find v(q$c) at=$&tq
+  meas tran sv find v(xrow.s$c) at=$&tlat
+  if qv < vh
+    let errors = errors + 1
+  end
+  if sv > s_worst_v
+    let s_worst_v = sv
+  end
+end
+let window_ns = tlat*1e9 - 5
+print window_ns
+print errors
+print s_worst_v
+.endc
+.end

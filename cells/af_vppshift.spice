@@ -1,0 +1,40 @@
+* af_vppshift: L-to-H level shifter, cross-coupled and stacked (plan section 6).
+* IN, INB: complementary VMID-level inputs. OUT, OUTB: H-domain outputs, VMID..VPP;
+* IN high gives OUT = VPP, OUTB = VMID.
+* It takes its state while VPP = VMID (the program path takes its state before VPP
+* ramps, and the pulse itself acts on the source line), and holds it as VPP ramps.
+* Every device sees at most about VPP - VMID (3.4 V at the high corners), bulk included:
+*  - MN1/MN2 (L domain, bulk on substrate) pull the inner nodes E1/E2 to 0;
+*  - MPC1/MPC2, stacked PMOS with own n-wells at their sources, pass the pull down to
+*    the H latch. Their gates G1/G2 are at VRB on the side whose input is high (a strong
+*    pull from the first millivolts of the ramp, so the latch takes the input's state)
+*    and at VMID on the other side; G1/G2 come from inverters on the VMID and VRB rails;
+*  - MKP1/MKP2, keepers: PMOS from the inner node to VMID, gated by the input, hold the
+*    off side's inner node at VMID (never higher), so MN1/MN2 never see more than VMID.
+*    The off side's MPC stays on (gate VMID, source VPP): a static current of about
+*    5 uA from VPP into VMID while VPP > VMID, set by MPC's long channel;
+*  - H latch: PMOS on VPP and isolated NMOS on VMID, so its low level is VMID.
+* Junction areas: ad = as = W*0.34u, pd = ps = 2*(W+0.34u).
+.subckt af_vppshift IN INB OUT OUTB VPP VMID VRB VSS
+* input pull-downs
+XMN1 E1 IN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN2 E2 INB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* gate drive of the stacked PMOS: G1 = VRB when IN is high, else VMID (inverter between the
+* VMID and VRB rails; the NMOS source sits on VRB, so its gate-source is within 1.8 V)
+XMG1P G1 IN VMID VMID sg13_hv_pmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMG1N G1 IN VRB VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMG2P G2 INB VMID VMID sg13_hv_pmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMG2N G2 INB VRB VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* stacked PMOS; narrow and long: on the off side (gate VMID, source VPP) they set the static current
+XMPC1 E1 G1 OUTB OUTB sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPC2 E2 G2 OUT OUT sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* keepers of the inner nodes: on when the input is low; strong beside MPC so E stays at VMID
+XMKP1 VMID IN E1 VMID sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMKP2 VMID INB E2 VMID sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* H latch: PMOS stronger than the off side's stacked PMOS (holds VPP against its static
+* current), weaker than the on side's early in the ramp; isolated NMOS to VMID
+XMP3 OUT OUTB VPP VPP sg13_hv_pmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMP4 OUTB OUT VPP VPP sg13_hv_pmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMN3 OUT OUTB VMID VMID sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMN4 OUTB OUT VMID VMID sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+.ends af_vppshift
