@@ -15,22 +15,27 @@ adafuse macro: the whole macro programs 16 bits through the sequencer and reads 
 * VPP = vpp_prog, VMID = vmid_ratio * vpp_prog; 1 ohm source resistance.
 * VRB = vrb through 1 ohm; IREF: 10 uA into the pin.
 * Build first: make rtl (build/rtl/macro_job.vvp).
+* KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
+.option klu
 .include cells/af_row.spice
 .include cells/af_array.spice
 .include cells/af_macro.spice
 .include benches/do_load.inc
 
-Vvdd vdd 0 {vdd}
-Vrbs vrbs 0 {vrb}
+* power-up: every supply ramps from 0 over 50 ns and the run starts from 0 V (uic), so
+* latches take their state in the transient, not from an operating point
+Vpwr pwr 0 pwl(0 0 50n 1)
+Vvdd vdd 0 pwl(0 0 50n {vdd})
+Vrbs vrbs 0 pwl(0 0 50n {vrb})
 Rrb vrbs vrb 1
-Iref 0 iref 10u
+Biref 0 iref I = 10u*v(pwr)
 * program supply: f = 0 (read) .. 1 (program), from the buffered VPP_REQ pin
 Bfq fq0 0 V = v(vpp_req)/{vdd}
 Rfq fq0 fq 1k
 Cfq fq 0 60p
-Bvpp vpps 0 V = {vread} + ({vpp_prog} - {vread})*v(fq)
+Bvpp vpps 0 V = {vread}*v(pwr) + ({vpp_prog} - {vread})*v(fq)
 Rvpp vpps vpp 1
-Bvmid vmids 0 V = {vread} + ({vmid_ratio}*{vpp_prog} - {vread})*v(fq)
+Bvmid vmids 0 V = {vread}*v(pwr) + ({vmid_ratio}*{vpp_prog} - {vread})*v(fq)
 Rvmid vmids vmid 1
 
 * ---- clock and reset into the logic: real edges through 1 kOhm ----
@@ -73,8 +78,8 @@ XDUT a0 a1 a2 a3 c0 c1 c2 re pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid
 .control
 save v(strobe) v(fin) v(failany) v(fc4) v(fc3) v(fc2) v(fc1) v(fc0) v(do0) v(do1) v(do2) v(do3) v(do4) v(do5) v(do6) v(do7) v(pp) v(vpp) v(pgm) v(re)
 stop when v(fin) > 0.6
-tran 1n 150u 0 5n
-let vh = 0.5*v(vdd)[0]
+tran 1n 150u 0 20n uic
+let vh = 0.5*v(vdd)[length(time)-1]
 let bit_errors = 0
 let tprev = 0
 let k = 1

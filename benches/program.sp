@@ -13,30 +13,35 @@ adafuse program: one bit through breakdown, filament 300 and 1000 ohm, with prog
 * column, unselected row) during the pulse; f_nb_margin_v, the lowest F of the
 * programmed neighbours in the selected row less (VMID - 0.5 V), which must stay positive.
 .param rf=300 tpp=0.8u tppw=7.4u
+* KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
+.option klu
 .include cells/af_row.spice
 .include cells/af_array.spice
 .include cells/af_macro.spice
 .include benches/do_load.inc
-Vvdd vdd 0 {vdd}
-Vrbs vrbs 0 {vrb}
+* power-up: every supply ramps from 0 over 50 ns and the run starts from 0 V (uic), so
+* latches take their state in the transient, not from an operating point
+Vpwr pwr 0 pwl(0 0 50n 1)
+Vvdd vdd 0 pwl(0 0 50n {vdd})
+Vrbs vrbs 0 pwl(0 0 50n {vrb})
 Rrb vrbs vrb 1
-Iref 0 iref 10u
+Biref 0 iref I = 10u*v(pwr)
 * program supply: f ramps 0 -> 1 over 300 ns after 0.4 us, back after the pulse
 Vfq fq 0 pwl(0 0 0.4u 0 0.7u 1 {tpp+tppw+0.1u} 1 {tpp+tppw+0.4u} 0)
-Bvpp vpps 0 V = {vread} + ({vpp_prog} - {vread})*v(fq)
+Bvpp vpps 0 V = {vread}*v(pwr) + ({vpp_prog} - {vread})*v(fq)
 Rvpp vpps vpp 1
-Bvmid vmids 0 V = {vread} + ({vmid_ratio}*{vpp_prog} - {vread})*v(fq)
+Bvmid vmids 0 V = {vread}*v(pwr) + ({vmid_ratio}*{vpp_prog} - {vread})*v(fq)
 Rvmid vmids vmid 1
 * pins (1.2 V through 1 kOhm): A = 5, C = 5, PGM, PP, RE low
-Va0 a0s 0 pwl(0 0 50n 0 50.2n {vdd})
+Va0 a0s 0 pwl(0 0 150n 0 150.2n {vdd})
 Ra0 a0s a0 1k
-Va2 a2s 0 pwl(0 0 50n 0 50.2n {vdd})
+Va2 a2s 0 pwl(0 0 150n 0 150.2n {vdd})
 Ra2 a2s a2 1k
-Vc0 c0s 0 pwl(0 0 50n 0 50.2n {vdd})
+Vc0 c0s 0 pwl(0 0 150n 0 150.2n {vdd})
 Rc0 c0s c0 1k
-Vc2 c2s 0 pwl(0 0 50n 0 50.2n {vdd})
+Vc2 c2s 0 pwl(0 0 150n 0 150.2n {vdd})
 Rc2 c2s c2 1k
-Vpgm pgms 0 pwl(0 0 100n 0 100.2n {vdd} {tpp+tppw+0.6u} {vdd} {tpp+tppw+0.6002u} 0)
+Vpgm pgms 0 pwl(0 0 200n 0 200.2n {vdd} {tpp+tppw+0.6u} {vdd} {tpp+tppw+0.6002u} 0)
 Rpgm pgms pgm 1k
 Vpp ppsrc 0 pwl(0 0 {tpp} 0 {tpp+0.2n} {vdd} {tpp+tppw} {vdd} {tpp+tppw+0.2n} 0)
 Rpp ppsrc pp 1k
@@ -49,7 +54,7 @@ save v(xdut.xarr.xr5.xf5.lat) v(xdut.xarr.xr5.xf5.fb) v(xdut.xarr.sl5) v(xdut.xa
 foreach rfv 300 1000
   alterparam rf=$rfv
   reset
-  tran 1n 9u 0 5n
+  tran 1n 9u 0 20n uic
   let tppv = 0.8e-6
   meas tran tbd when v(xdut.xarr.xr5.xf5.lat)=0.5 rise=1
   let tbd_ns = (tbd - tppv)*1e9

@@ -6,19 +6,21 @@ adafuse read0: a row of eight intact bits, each with 100 nA extra leakage
 * Figures: errors (bits not latched as 0 at the window's end), s_worst_v (the lowest
 * sense node when the latch closes) and f_max_v (highest fuse node in the window).
 .include cells/af_row.spice
-Vpp vpp 0 {vread}
-Vmid vmid 0 {vread}
-Vrb vrb 0 {vrb}
-Iref 0 iref 10u
+* power-up: supplies ramp from 0 over 50 ns and the run starts from 0 V (uic)
+Vpwr pwr 0 pwl(0 0 50n 1)
+Vpp vpp 0 pwl(0 0 50n {vread})
+Vmid vmid 0 pwl(0 0 50n {vread})
+Vrb vrb 0 pwl(0 0 50n {vrb})
+Biref 0 iref I = 10u*v(pwr)
 Vpgm pgmd 0 0
 Rpgm pgmd pgm 1k
 Vpp_ ppd 0 0
 Rpp_ ppd pp 1k
 Vk kd 0 0
 Rk kd k 1k
-Vsel seld 0 {vread}
+Vsel seld 0 pwl(0 0 50n {vread})
 Rsel seld sel 1k
-Vre red 0 pulse(0 {vread} 5n 200p 200p 60n 200n)
+Vre red 0 pulse(0 {vread} 205n 200p 200p 60n 400n)
 Rre red re 1k
 XRC re sen lat vmid 0 af_rdctl
 XL vgl iref pbs pgm vpp vmid vrb 0 af_limiter
@@ -51,11 +53,10 @@ XM4 d4 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmi
 XM5 d5 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q5 qb5 vmid 0 af_colmux
 XM6 d6 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q6 qb6 vmid 0 af_colmux
 XM7 d7 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q7 qb7 vmid 0 af_colmux
-.tran 20p 80n
 .control
-run
-let vh = v(vmid)[0]/2
-meas tran tlat when v(lat)=$&vh fall=1
+tran 20p 280n 0 1n uic
+let vh = v(vmid)[length(time)-1]/2
+meas tran tlat when v(lat)=$&vh fall=1 td=200n
 let tq = tlat + 2n
 let errors = 0
 let s_worst_v = 10
@@ -63,7 +64,7 @@ let f_max_v = 0
 foreach c 0 1 2 3 4 5 6 7
   meas tran qv find v(q$c) at=$&tq
   meas tran sv find v(xrow.s$c) at=$&tlat
-  meas tran fv max v(xrow.f$c) from=5n to=$&tq
+  meas tran fv max v(xrow.f$c) from=205n to=$&tq
   if qv > vh
     let errors = errors + 1
   end
@@ -74,7 +75,7 @@ foreach c 0 1 2 3 4 5 6 7
     let f_max_v = fv
   end
 end
-let window_ns = tlat*1e9 - 5
+let window_ns = tlat*1e9 - 205
 print window_ns
 print errors
 print s_worst_v

@@ -7,19 +7,21 @@ adafuse read1: a row of eight programmed bits, filaments from 300 ohm up to rfil
 * s_worst_v (the highest sense node among the bits when the latch closes).
 .param rfil_read=20000
 .include cells/af_row.spice
-Vpp vpp 0 {vread}
-Vmid vmid 0 {vread}
-Vrb vrb 0 {vrb}
-Iref 0 iref 10u
+* power-up: supplies ramp from 0 over 50 ns and the run starts from 0 V (uic)
+Vpwr pwr 0 pwl(0 0 50n 1)
+Vpp vpp 0 pwl(0 0 50n {vread})
+Vmid vmid 0 pwl(0 0 50n {vread})
+Vrb vrb 0 pwl(0 0 50n {vrb})
+Biref 0 iref I = 10u*v(pwr)
 Vpgm pgmd 0 0
 Rpgm pgmd pgm 1k
 Vpp_ ppd 0 0
 Rpp_ ppd pp 1k
 Vk kd 0 0
 Rk kd k 1k
-Vsel seld 0 {vread}
+Vsel seld 0 pwl(0 0 50n {vread})
 Rsel seld sel 1k
-Vre red 0 pulse(0 {vread} 5n 200p 200p 60n 200n)
+Vre red 0 pulse(0 {vread} 205n 200p 200p 60n 400n)
 Rre red re 1k
 XRC re sen lat vmid 0 af_rdctl
 XL vgl iref pbs pgm vpp vmid vrb 0 af_limiter
@@ -54,11 +56,10 @@ XM4 d4 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmi
 XM5 d5 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q5 qb5 vmid 0 af_colmux
 XM6 d6 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q6 qb6 vmid 0 af_colmux
 XM7 d7 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q7 qb7 vmid 0 af_colmux
-.tran 20p 80n
 .control
-run
-let vh = v(vmid)[0]/2
-meas tran tlat when v(lat)=$&vh fall=1
+tran 20p 280n 0 1n uic
+let vh = v(vmid)[length(time)-1]/2
+meas tran tlat when v(lat)=$&vh fall=1 td=200n
 let tq = tlat + 2n
 let errors = 0
 let s_worst_v = 0
@@ -72,7 +73,7 @@ foreach c 0 1 2 3 4 5 6 7
     let s_worst_v = sv
   end
 end
-let window_ns = tlat*1e9 - 5
+let window_ns = tlat*1e9 - 205
 print window_ns
 print errors
 print s_worst_v

@@ -6,37 +6,42 @@ adafuse read_stress: the macro reads every row back to back after program exit
 * stress.raw; the post script prints intact_ox_max_v, the largest oxide voltage of
 * any intact antifuse, with the bit and time. The deck prints read_errors (bits read
 * wrong at each read's end), so that the oxide figure comes from a working read.
+* KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
+.option klu
 .include cells/af_row.spice
 .include cells/af_array.spice
 .include cells/af_macro.spice
 .include benches/do_load.inc
-Vvdd vdd 0 {vdd}
-Vrbs vrbs 0 {vrb}
+* power-up: every supply ramps from 0 over 50 ns and the run starts from 0 V (uic), so
+* latches take their state in the transient, not from an operating point
+Vpwr pwr 0 pwl(0 0 50n 1)
+Vvdd vdd 0 pwl(0 0 50n {vdd})
+Vrbs vrbs 0 pwl(0 0 50n {vrb})
 Rrb vrbs vrb 1
-Vpp vpp 0 {vread}
-Vmid vmid 0 {vread}
-Iref 0 iref 10u
-Va0 a0s 0 pwl(0 0 10.0n 0 10.2n 0 70.0n 0 70.2n {vdd} 130.0n {vdd} 130.2n 0 190.0n 0 190.2n {vdd} 250.0n {vdd} 250.2n 0 310.0n 0 310.2n {vdd} 370.0n {vdd} 370.2n 0 430.0n 0 430.2n {vdd} 490.0n {vdd} 490.2n 0 550.0n 0 550.2n {vdd} 610.0n {vdd} 610.2n 0 670.0n 0 670.2n {vdd} 730.0n {vdd} 730.2n 0 790.0n 0 790.2n {vdd} 850.0n {vdd} 850.2n 0 910.0n 0 910.2n {vdd})
+Vpp vpp 0 pwl(0 0 50n {vread})
+Vmid vmid 0 pwl(0 0 50n {vread})
+Biref 0 iref I = 10u*v(pwr)
+Va0 a0s 0 pwl(0 0 210.0n 0 210.2n 0 270.0n 0 270.2n {vdd} 330.0n {vdd} 330.2n 0 390.0n 0 390.2n {vdd} 450.0n {vdd} 450.2n 0 510.0n 0 510.2n {vdd} 570.0n {vdd} 570.2n 0 630.0n 0 630.2n {vdd} 690.0n {vdd} 690.2n 0 750.0n 0 750.2n {vdd} 810.0n {vdd} 810.2n 0 870.0n 0 870.2n {vdd} 930.0n {vdd} 930.2n 0 990.0n 0 990.2n {vdd} 1050.0n {vdd} 1050.2n 0 1110.0n 0 1110.2n {vdd})
 Ra0 a0s a0 1k
-Va1 a1s 0 pwl(0 0 10.0n 0 10.2n 0 70.0n 0 70.2n 0 130.0n 0 130.2n {vdd} 190.0n {vdd} 190.2n {vdd} 250.0n {vdd} 250.2n 0 310.0n 0 310.2n 0 370.0n 0 370.2n {vdd} 430.0n {vdd} 430.2n {vdd} 490.0n {vdd} 490.2n 0 550.0n 0 550.2n 0 610.0n 0 610.2n {vdd} 670.0n {vdd} 670.2n {vdd} 730.0n {vdd} 730.2n 0 790.0n 0 790.2n 0 850.0n 0 850.2n {vdd} 910.0n {vdd} 910.2n {vdd})
+Va1 a1s 0 pwl(0 0 210.0n 0 210.2n 0 270.0n 0 270.2n 0 330.0n 0 330.2n {vdd} 390.0n {vdd} 390.2n {vdd} 450.0n {vdd} 450.2n 0 510.0n 0 510.2n 0 570.0n 0 570.2n {vdd} 630.0n {vdd} 630.2n {vdd} 690.0n {vdd} 690.2n 0 750.0n 0 750.2n 0 810.0n 0 810.2n {vdd} 870.0n {vdd} 870.2n {vdd} 930.0n {vdd} 930.2n 0 990.0n 0 990.2n 0 1050.0n 0 1050.2n {vdd} 1110.0n {vdd} 1110.2n {vdd})
 Ra1 a1s a1 1k
-Va2 a2s 0 pwl(0 0 10.0n 0 10.2n 0 70.0n 0 70.2n 0 130.0n 0 130.2n 0 190.0n 0 190.2n 0 250.0n 0 250.2n {vdd} 310.0n {vdd} 310.2n {vdd} 370.0n {vdd} 370.2n {vdd} 430.0n {vdd} 430.2n {vdd} 490.0n {vdd} 490.2n 0 550.0n 0 550.2n 0 610.0n 0 610.2n 0 670.0n 0 670.2n 0 730.0n 0 730.2n {vdd} 790.0n {vdd} 790.2n {vdd} 850.0n {vdd} 850.2n {vdd} 910.0n {vdd} 910.2n {vdd})
+Va2 a2s 0 pwl(0 0 210.0n 0 210.2n 0 270.0n 0 270.2n 0 330.0n 0 330.2n 0 390.0n 0 390.2n 0 450.0n 0 450.2n {vdd} 510.0n {vdd} 510.2n {vdd} 570.0n {vdd} 570.2n {vdd} 630.0n {vdd} 630.2n {vdd} 690.0n {vdd} 690.2n 0 750.0n 0 750.2n 0 810.0n 0 810.2n 0 870.0n 0 870.2n 0 930.0n 0 930.2n {vdd} 990.0n {vdd} 990.2n {vdd} 1050.0n {vdd} 1050.2n {vdd} 1110.0n {vdd} 1110.2n {vdd})
 Ra2 a2s a2 1k
-Va3 a3s 0 pwl(0 0 10.0n 0 10.2n 0 70.0n 0 70.2n 0 130.0n 0 130.2n 0 190.0n 0 190.2n 0 250.0n 0 250.2n 0 310.0n 0 310.2n 0 370.0n 0 370.2n 0 430.0n 0 430.2n 0 490.0n 0 490.2n {vdd} 550.0n {vdd} 550.2n {vdd} 610.0n {vdd} 610.2n {vdd} 670.0n {vdd} 670.2n {vdd} 730.0n {vdd} 730.2n {vdd} 790.0n {vdd} 790.2n {vdd} 850.0n {vdd} 850.2n {vdd} 910.0n {vdd} 910.2n {vdd})
+Va3 a3s 0 pwl(0 0 210.0n 0 210.2n 0 270.0n 0 270.2n 0 330.0n 0 330.2n 0 390.0n 0 390.2n 0 450.0n 0 450.2n 0 510.0n 0 510.2n 0 570.0n 0 570.2n 0 630.0n 0 630.2n 0 690.0n 0 690.2n {vdd} 750.0n {vdd} 750.2n {vdd} 810.0n {vdd} 810.2n {vdd} 870.0n {vdd} 870.2n {vdd} 930.0n {vdd} 930.2n {vdd} 990.0n {vdd} 990.2n {vdd} 1050.0n {vdd} 1050.2n {vdd} 1110.0n {vdd} 1110.2n {vdd})
 Ra3 a3s a3 1k
-Vre res 0 pulse(0 {vdd} 20n 200p 200p 30n 60n)
+Vre res 0 pulse(0 {vdd} 220n 200p 200p 30n 60n)
 Rre res re 1k
 XDUT a0 a1 a2 a3 0 0 0 re 0 0 do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
 + p0_0=1 p1_1=1 p2_2=1 p3_3=1 p4_4=1 p5_5=1 p6_6=1 p7_7=1 p8_0=1 p9_1=1 p10_2=1 p11_3=1
 + p12_4=1 p13_5=1 p14_6=1 p15_7=1
 .control
-tran 50p 980n 0 0.5n
+tran 50p 1180n 0 0.5n uic
 write stress.raw
-let vh = 0.5*v(vdd)[0]
+let vh = 0.5*v(vdd)[length(time)-1]
 let read_errors = 0
 let r = 0
 while r lt 16
-  let ts = r*60n + 49n
+  let ts = r*60n + 249n
   let rm = r
   if rm ge 8
     let rm = r - 8

@@ -15,6 +15,21 @@ blocks at the corner named, unless a bench is named.
    state-controlled conductance in series with the knee diode left a floating node
    while intact. Fix: the diode and Rfil are always connected, and a series source
    of 30 V (1 - lat) holds the diode reverse-biased while intact.
+3a. **Filament model: time step too small at breakdown, again** (single bit and one
+   row, tt, from a 0 V start). It failed or passed with the maximum time step (5 ns and
+   20 ns failed, 1 ns and 10 ns passed). Cause: the regenerative damage term made dmg
+   an ODE that blows up in finite time, so an implicit step across it had no solution,
+   and the filament then switched in picoseconds. Fix: dmg integrates only 1/tBD; lat
+   is a latch node relaxing in 50 ps towards 1 once dmg has reached 1 or lat itself is
+   past 0.5; the blocking source follows lat through a 0.1 ns filter; every behavioural
+   element is a current source. The single-bit and one-row runs then pass at every
+   maximum step tried (none, 1, 5, 10, 20 ns).
+3b. **Whole-array runs far too slow** (16 rows, tt): 190 s for 0.6 us. Cause: the
+   filament's voltage-source elements (extra branch rows with zero diagonal) tripled
+   the factor time, and the operating point took 2,500 iterations (gmin stepping
+   through the latches). Fix: current-source elements only (above), and every
+   macro-level bench starts from 0 V with its supplies ramping over 50 ns (uic): 57 s
+   for the same run.
 4. **Source-line clamp too weak** (program, tt): SL rose to 3.34 V at 0.7 mA, above
    VMID. Cause: 20 um clamp PMOS with 1.5 V of Vsg at that current. Fix: 60 um.
 5. **Sense too slow** (single-bit read, all corners): the intact bit's sense output
@@ -33,3 +48,27 @@ blocks at the corner named, unless a bench is named.
    PMOS as VPP ramped. Fix: the on side's stacked PMOS gets its gate at VRB (an
    inverter between the VMID and VRB rails), the off side's at VMID; correct at all
    five corners.
+8. **Isolated p-well forward-biased at breakdown** (one row, tt, seen as a failed
+   time step at the row's well diode). Cause: when the fuse breaks, F falls to
+   SL + 0.4 V within picoseconds while the selected row's well PWISO sits at VMID and
+   the source line has not yet risen to its clamp: the isolation device's drain
+   junction conducts. Fix: in program the selected row's sense nodes S are held at
+   VMID by a 2 um PMOS (af_sense MPG, gated by the row's program select), so the
+   isolation device (gate at VMID) acts as a follower that holds F at about
+   VMID - Vtn; the stress bench's fwd_max_v measures what is left.
+9. **Read bias cut from every row in the whole macro** (access bench, tt): GISO sat
+   at 0.42 V on every row and the bias drew 14 nA. Cause: ngspice's parameter
+   substitution turned the node VRB, named like the corner parameter vrb, into a
+   local node `{vrb}` in the instance lines of af_array and af_macro that carry
+   parameters (seen in `listing e`: `xdut.{vrb}`). Fix: that net is called VRBIAS in
+   the two generated levels (the macro's pin VRB); the row and leaf cells keep VRB.
+10. **Shifters drew current in read** (leak bench, tt, 125 C, 3.6 V): 42 uA. Cause:
+   with the stacked PMOS's gate at VRB on the side whose input is high, that side
+   conducts from VMID to ground whenever its output is low, and in read every row
+   shifter's complementary input was high. Fix: af_pgsel drives both shifter inputs
+   low in read (ON = SEL & PGM, OFF = !SEL & PGM); 0.35 uA after the fix (same run).
+11. **Intact bit read as 1 at sf and 125 C** (read0 bench): the sense node had reached
+   only 0.94 V when the 13.6 ns window closed. Cause: the fuse node charges to the
+   clamp first through the isolation device, and the inverter's trip (about 1.2 V)
+   sat above the clamp. Fix: trip lowered to about 1.0 V (NMOS 4 um, PMOS 0.3/0.6 um)
+   and the window lengthened by half (af_rdctl capacitors 7.6 um square).

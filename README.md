@@ -1,0 +1,104 @@
+# adafuse
+
+adafuse is a 128-bit gate-oxide antifuse one-time-programmable memory macro for
+IHP SG13G2, for trim and ID storage in automotive sensor-interface chips: 16 rows
+of 8 bits, read from 1.2 V logic pins on a 2.7 to 3.6 V read supply from -40 to
+125 C, programmed at 6.6 V through 3.3 V (hv) devices. Each bit is a
+three-transistor antifuse cell with its own inverter sense (after "Design of Novel
+OTP Unit Bit and ROM Using Standard CMOS Gate Oxide Antifuse", Shin and Kwon, 2009,
+sections II.2 and II.3), rebuilt so that no hv device sees more than 3.63 V: every
+switch of the program path is a stacked pair with its middle gate on a mid rail
+VMID = VPP/2 and a keeper on the inner node.
+
+This is the first step of the design: every block exists as first-cut
+transistors (schematic netlists with estimated wire loads), the whole macro runs
+in ngspice with the program-and-verify sequencer in d_cosim, and every row of the
+specification has its bench. Nothing is drawn yet. What is not met or not built is
+listed in `signoff/pending`, which CI prints.
+
+## Block diagram
+
+```
+ 1.2 V pins                          VMID domain (L)                      H domain (VMID..VPP)
+ A[3:0] --af_inshift--> af_rowdec --R[15:0]--+--> af_row x16 ---------------------------+
+ C[2:0] --af_inshift--> af_coldec --K[7:0]--+|    af_rowdrv: GISO, PWISO, RDENB, PARK   |
+ PGM ----af_inshift--> PGM_M ---------------++    af_pgsel -> af_vppshift -> af_wldrv --+-- WL (VGL/VPP), SELH
+ PP -----af_inshift--> PP_M ----------------+     8 x [af_bit + af_filament + af_sense] |
+ RE -----af_inshift--> af_rdctl (window SEN, latch LAT)                                 |
+                                              columns x8: af_pgsel -> af_vppshift ->    |
+                                              af_bldrv (BL), af_sldrv (SL)              |
+ IREF --> af_limiter: VGL (program mirror, 1 mA in the bit), PBS (sense bias, 7 uA) ----+
+ DO[7:0] <--af_outshift <-- af_colmux x8 (16:1 and latch) <-- sense outputs D[r][c]
+```
+
+One bit (`cells/af_bit.spice`): MP1a (program-current mirror output, gate WL),
+MP1b (its cascode, gate VMID, own n-well), MK (keeper of the inner node X, isolated
+NMOS, gate SELH), MI (isolation device, isolated NMOS in the row's p-well PWISO,
+gate GISO) and the antifuse, an sg13_lv_nmos whose gate is the fuse node F and whose
+source and drain are the column's source line SL. `models/af_filament.spice` is the
+bench model of oxide breakdown placed beside each bit.
+
+How the macro works, by mode:
+
+- Read (VPP = VMID = read supply): RE opens a self-timed sense window (af_rdctl,
+  10 to 18 ns by corner) on the addressed row; each sense pulls its node S up with
+  7 uA (mirrored from IREF) through the isolation device, whose gate at VRB clamps the
+  fuse node; a broken fuse holds S low (reads 1), an intact one lets S rise (reads 0).
+  The column multiplexer latches the data when the window closes; DO holds it.
+- Program: PGM high at the read level selects the row and column; the H domain takes
+  its state while VPP = VMID; then the program supply ramps VPP to 6.6 V and VMID to
+  3.3 V. The selected word line carries VGL, the gate voltage of the limiter's mirror,
+  so MP1a limits the fuse current to 1 mA inside the bit. PP turns on the selected
+  column's source-line foot: only then does the oxide see VPP and break. For the rest
+  of program mode the source lines sit at V_SLC (about 2.8 V) so that programmed bits
+  never forward-bias the selected row's isolated well.
+
+Where this design departs from the plan (architecture, sections 4 and 6), and why:
+
+- The pulse acts on the source line, not on the word line: the selected word line sits
+  at VGL for all of program mode, so the H domain never changes state at full VPP
+  (a level shifter that switched at 6.6 V would put up to 6.6 V on its L-side devices).
+- The sense current is mirrored from IREF (af_limiter), not set by a PMOS gated from
+  VRB: its spread over corners is then the mirror's only.
+- In program the selected row's sense nodes are held at VMID by a PMOS a bit (af_sense
+  MPG), so that the isolation device clamps the fuse node when it collapses at
+  breakdown (docs/failures.md, item 8).
+- Power-down means RE, PGM and PP low and the reference IREF off.
+
+## Set-up and the two commands
+
+The project needs, on the machine: ngspice 45 (with OSDI and XSPICE d_cosim),
+Icarus Verilog 13, Python 3 with numpy and pytest, GNU make, the IHP SG13G2 kit
+under `$PDK_ROOT` (`/opt/pdk`), and **signoff**, the project's sign-off tool
+(`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; this
+step ends `SIGNOFF OPEN` (everything that fails is on the pending list).
+
+    make main     # the main job: the whole macro at typical programs 16 bits (row r, column r mod 8)
+                  # through the sequencer and reads all 128 back, printing the bit map and bit_errors
+    make test     # the project's tests: the stress script's tests (pytest) and the sequencer's
+                  # self-checking Icarus bench
+
+Also: `make sim BENCH=read1 CORNER=ss_cold` (one bench at one corner),
+`make signoff` (the whole check, as CI runs it), `make levels` (regenerates
+`cells/af_array.spice` and `cells/af_macro.spice` from `scripts/gen_levels.py`).
+CI (`.ci/run`) installs pytest and numpy, prints `signoff/pending`, runs `make test`,
+builds the logic and runs `signoff run` on each configuration in `signoff/`.
+
+## Results
+
+RESULTS-TABLE
+
+## Files
+
+- `cells/`: one block a file, hand-written SPICE with the reason for each size beside
+  the device; `af_array.spice` and `af_macro.spice` are generated by
+  `scripts/gen_levels.py` and say so.
+- `models/af_filament.spice`: the oxide-breakdown bench model.
+- `rtl/af_seq.sv`: the program-and-verify sequencer; `benches/macro_job.sv`: the bench
+  logic of the whole-macro run (16 programs, 16 reads) around it.
+- `benches/`: plain ngspice decks, one a bench; `scripts/stress.py`: the stress
+  figures (product code, tests in `tests/test_stress.py`).
+- `signoff/adafuse.toml` (includes the locked `signoff/adafuse.limits.toml`),
+  `signoff/pending`.
+- `docs/review.md`: the design review's findings and the runs that show each handled;
+  `docs/failures.md`: each design failure met, its cause and fix.
