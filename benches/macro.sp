@@ -9,7 +9,7 @@ adafuse macro: the whole macro programs 16 bits through the sequencer and reads 
 *
 * Logic pins: 1.2 V (the corner's vdd) from dac_bridge through a kit sg13g2_buf_1
 * each, 200 ps edges. DO: each loads one kit sg13g2_inv_1 input and goes back to the
-* logic through adc_bridge. Clock: 10 MHz pulse source, 200 ps edges, through 1 kOhm.
+* logic through adc_bridge. Clock: a 10 MHz digital oscillator inside the logic's domain.
 * Program supply (bench, outside the IP): VPP and VMID follow VPP_REQ with a first
 * order ramp (60 ns time constant): read level VPP = VMID = vread; program level
 * VPP = vpp_prog, VMID = vmid_ratio * vpp_prog; 1 ohm source resistance.
@@ -26,8 +26,7 @@ adafuse macro: the whole macro programs 16 bits through the sequencer and reads 
 * latches take their state in the transient, not from an operating point
 Vpwr pwr 0 pwl(0 0 50n 1)
 Vvdd vdd 0 pwl(0 0 50n {vdd})
-Vrbs vrbs 0 pwl(0 0 50n {vrb})
-Rrb vrbs vrb 1
+Vrb vrb 0 pwl(0 0 50n {vrb})
 Biref 0 iref I = 10u*v(pwr)
 * program supply: f = 0 (read) .. 1 (program), from the buffered VPP_REQ pin
 Bfq fq0 0 V = v(vpp_req)/{vdd}
@@ -38,13 +37,18 @@ Rvpp vpps vpp 1
 Bvmid vmids 0 V = {vread}*v(pwr) + ({vmid_ratio}*{vpp_prog} - {vread})*v(fq)
 Rvmid vmids vmid 1
 
-* ---- clock and reset into the logic: real edges through 1 kOhm ----
-Vclk clk_src 0 pulse(0 {vdd} 49.9n 200p 200p 49.8n 100n)
-Rclk clk_src clk_a 1k
+* ---- clock and reset of the logic ----
+* The sequencer's 10 MHz clock is a digital oscillator: it runs only inside the logic
+* (it never reaches the macro, whose every pin gets real edges from a stdcell buffer),
+* so its edges cost the analog solver nothing. Reset: real edge through 1 kOhm.
+Vosc cntl 0 0.5
+aclk cntl d_clk osc10
+.model osc10 d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180
++                  rise_delay=100p fall_delay=100p)
 Vrst rst_src 0 pwl(0 0 499.9n 0 500.1n {vdd})
 Rrst rst_src rst_a 1k
-abin [clk_a rst_a do7 do6 do5 do4 do3 do2 do1 do0]
-+    [d_clk d_rst d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0] adc12
+abin [rst_a do7 do6 do5 do4 do3 do2 do1 do0]
++    [d_rst d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0] adc12
 .model adc12 adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
 
 * ---- the logic: one input vector, one output vector, MSB first (see macro_job.sv) ----
@@ -78,7 +82,7 @@ XDUT a0 a1 a2 a3 c0 c1 c2 re pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid
 .control
 save v(strobe) v(fin) v(failany) v(fc4) v(fc3) v(fc2) v(fc1) v(fc0) v(do0) v(do1) v(do2) v(do3) v(do4) v(do5) v(do6) v(do7) v(pp) v(vpp) v(pgm) v(re)
 stop when v(fin) > 0.6
-tran 1n 150u 0 20n uic
+tran 1n 150u 0 50n uic
 let vh = 0.5*v(vdd)[length(time)-1]
 let bit_errors = 0
 let tprev = 0

@@ -12,7 +12,7 @@ adafuse program: one bit through breakdown, filament 300 and 1000 ohm, with prog
 * x_sel_v and x_unsel_v, stack node X of the selected bit and of bit (3, 5) (same
 * column, unselected row) during the pulse; f_nb_margin_v, the lowest F of the
 * programmed neighbours in the selected row less (VMID - 0.5 V), which must stay positive.
-.param rf=300 tpp=0.8u tppw=7.4u
+.param rf=300 tpp=0.8u tppw=5u
 * KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
 .option klu
 .include cells/af_row.spice
@@ -54,7 +54,7 @@ save v(xdut.xarr.xr5.xf5.lat) v(xdut.xarr.xr5.xf5.fb) v(xdut.xarr.sl5) v(xdut.xa
 foreach rfv 300 1000
   alterparam rf=$rfv
   reset
-  tran 1n 9u 0 20n uic
+  tran 1n 6.6u 0 50n uic
   let tppv = 0.8e-6
   meas tran tbd when v(xdut.xarr.xr5.xf5.lat)=0.5 rise=1
   let tbd_ns = (tbd - tppv)*1e9

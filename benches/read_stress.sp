@@ -35,7 +35,7 @@ XDUT a0 a1 a2 a3 0 0 0 re 0 0 do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb i
 + p0_0=1 p1_1=1 p2_2=1 p3_3=1 p4_4=1 p5_5=1 p6_6=1 p7_7=1 p8_0=1 p9_1=1 p10_2=1 p11_3=1
 + p12_4=1 p13_5=1 p14_6=1 p15_7=1
 .control
-tran 50p 1180n 0 0.5n uic
+tran 50p 1180n 0 2n uic
 write stress.raw
 let vh = 0.5*v(vdd)[length(time)-1]
 let read_errors = 0

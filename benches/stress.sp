@@ -1,7 +1,7 @@
 adafuse stress: whole macro, one program with mode entry and exit, breakdown included
 * The whole macro (af_macro), pins driven from 1.2 V sources through 1 kOhm with
 * 200 ps edges. Bit (5, 5) is programmed by one pulse long enough to break it at every
-* corner (6 us); bits already programmed: (r, r mod 8) of every other row (among them
+* corner (5 us); bits already programmed: (r, r mod 8) of every other row (among them
 * (13, 5) in the selected column) and (5, 2) in the selected row (plan R2, R4, R10).
 * Mode entry and exit in the sequencer's order: address, PGM, VPP ramp (300 ns),
 * PP, VPP back to the read level, PGM low, address cleared.
@@ -10,7 +10,7 @@ adafuse stress: whole macro, one program with mode entry and exit, breakdown inc
 * oxide, and prints hv_max_v, unsel_ox_max_v and fwd_max_v with the worst device,
 * pair and time. The deck prints step_bd_ps, the largest time step within 1 ns of
 * breakdown, and x_minus_f_max_v, the largest X - F of the selected bit (R4).
-.param tpp=0.8u tppw=6u
+.param tpp=0.8u tppw=5u
 * KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
 .option klu
 .include cells/af_row.spice
@@ -45,7 +45,7 @@ XDUT a0 0 a2 0 c0 0 c2 0 pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb
 + p0_0=1 p1_1=1 p2_2=1 p3_3=1 p4_4=1 p6_6=1 p7_7=1 p8_0=1 p9_1=1 p10_2=1 p11_3=1
 + p12_4=1 p13_5=1 p14_6=1 p15_7=1 p5_2=1
 .control
-tran 1n 8u 0 20n uic
+tran 1n 7u 0 50n uic
 write stress.raw
 meas tran tbd when v(xdut.xarr.xr5.xf5.lat)=0.5 rise=1
 let dt = time[1:length(time)-1] - time[0:length(time)-2]
