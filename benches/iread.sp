@@ -23,7 +23,7 @@ Rre res re 1k
 XDUT 0 0 0 0 0 0 0 re 0 0 do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
 + p0_0=1 p0_1=1 p0_2=1 p0_3=1 p0_4=1 p0_5=1 p0_6=1 p0_7=1 rfil=1000
 .control
-tran 0.2n 620n 0 1n uic
+tran 0.1n 620n 0 2n uic
 meas tran ipp avg i(vpp) from=320n to=620n
 meas tran imid avg i(vmid) from=320n to=620n
 meas tran irb avg i(vrb) from=320n to=620n

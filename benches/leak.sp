@@ -24,7 +24,7 @@ XDUT 0 0 0 0 0 0 0 0 0 0 do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0
 * IREF off: the pin left to its own diode (no current into it)
 Riref iref 0 100meg
 .control
-tran 1n 500n uic
+tran 0.1n 500n 0 2n uic
 meas tran ipp avg i(vpp) from=400n to=500n
 meas tran imid avg i(vmid) from=400n to=500n
 meas tran irb avg i(vrb) from=400n to=500n

@@ -82,7 +82,7 @@ XDUT a0 a1 a2 a3 c0 c1 c2 re pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid
 .control
 save v(strobe) v(fin) v(failany) v(fc4) v(fc3) v(fc2) v(fc1) v(fc0) v(do0) v(do1) v(do2) v(do3) v(do4) v(do5) v(do6) v(do7) v(pp) v(vpp) v(pgm) v(re)
 stop when v(fin) > 0.6
-tran 1n 150u 0 50n uic
+tran 0.1n 150u 0 50n uic
 let vh = 0.5*v(vdd)[length(time)-1]
 let bit_errors = 0
 let tprev = 0

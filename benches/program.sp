@@ -54,7 +54,7 @@ save v(xdut.xarr.xr5.xf5.lat) v(xdut.xarr.xr5.xf5.fb) v(xdut.xarr.sl5) v(xdut.xa
 foreach rfv 300 1000
   alterparam rf=$rfv
   reset
-  tran 1n 6.6u 0 50n uic
+  tran 0.1n 6.6u 0 50n uic
   let tppv = 0.8e-6
   meas tran tbd when v(xdut.xarr.xr5.xf5.lat)=0.5 rise=1
   let tbd_ns = (tbd - tppv)*1e9

@@ -45,7 +45,7 @@ XDUT a0 0 a2 0 c0 0 c2 0 pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb
 + p0_0=1 p1_1=1 p2_2=1 p3_3=1 p4_4=1 p6_6=1 p7_7=1 p8_0=1 p9_1=1 p10_2=1 p11_3=1
 + p12_4=1 p13_5=1 p14_6=1 p15_7=1 p5_2=1
 .control
-tran 1n 7u 0 50n uic
+tran 0.1n 7u 0 50n uic
 write stress.raw
 meas tran tbd when v(xdut.xarr.xr5.xf5.lat)=0.5 rise=1
 let dt = time[1:length(time)-1] - time[0:length(time)-2]
