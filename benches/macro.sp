@@ -22,8 +22,10 @@ adafuse macro: the whole macro programs 16 bits through the sequencer and reads 
 .include cells/af_macro.spice
 .include benches/do_load.inc
 
-* power-up: every supply ramps from 0 over 50 ns and the run starts from 0 V (uic), so
-* latches take their state in the transient, not from an operating point
+* power-up: every supply ramps from 0 over 50 ns; the run starts from the operating point
+* with every supply at 0 V (trivial, and it gives the XSPICE bridges and the logic a
+* consistent first state: a start with uic found no convergent first time point), so
+* latches take their state in the transient
 Vpwr pwr 0 pwl(0 0 50n 1)
 Vvdd vdd 0 pwl(0 0 50n {vdd})
 Vrb vrb 0 pwl(0 0 50n {vrb})
@@ -82,7 +84,7 @@ XDUT a0 a1 a2 a3 c0 c1 c2 re pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid
 .control
 save v(strobe) v(fin) v(failany) v(fc4) v(fc3) v(fc2) v(fc1) v(fc0) v(do0) v(do1) v(do2) v(do3) v(do4) v(do5) v(do6) v(do7) v(pp) v(vpp) v(pgm) v(re)
 stop when v(fin) > 0.6
-tran 0.1n 150u 0 50n uic
+tran 0.1n 150u 0 50n
 let vh = 0.5*v(vdd)[length(time)-1]
 let bit_errors = 0
 let tprev = 0

@@ -8,8 +8,8 @@ adafuse stress: whole macro, one program with mode entry and exit, breakdown inc
 * Every node is written to stress.raw; the post script (scripts/stress.py) reads this
 * netlist and that file for every hv device's four terminals and every antifuse's
 * oxide, and prints hv_max_v, unsel_ox_max_v and fwd_max_v with the worst device,
-* pair and time. The deck prints step_bd_ps, the largest time step within 1 ns of
-* breakdown, and x_minus_f_max_v, the largest X - F of the selected bit (R4).
+* pair and time. The deck prints tbd (breakdown time) and x_minus_f_max_v, the largest
+* X - F of the selected bit (R4). The time step around breakdown is not printed yet.
 .param tpp=0.8u tppw=5u
 * KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
 .option klu
@@ -48,12 +48,7 @@ XDUT a0 0 a2 0 c0 0 c2 0 pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb
 tran 0.1n 7u 0 50n uic
 write stress.raw
 meas tran tbd when v(xdut.xarr.xr5.xf5.lat)=0.5 rise=1
-let dt = time[1:length(time)-1] - time[0:length(time)-2]
-let near = abs(time[1:length(time)-1] - tbd) < 1n
-let step_bd_ps = max(dt*near)*1e12
 let xf = v(xdut.xarr.xr5.xb5.x) - v(xdut.xarr.xr5.f5)
-let x_minus_f_max_v = max(xf)
-print step_bd_ps
-print x_minus_f_max_v
+meas tran x_minus_f_max_v max xf
 .endc
 .end
