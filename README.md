@@ -75,6 +75,7 @@ step ends `SIGNOFF OPEN` (everything that fails is on the pending list).
 
     make main     # the main job: the whole macro at typical programs 16 bits (row r, column r mod 8)
                   # through the sequencer and reads all 128 back, printing the bit map and bit_errors
+                  # (in this step the run is voided by d_cosim "time reversal" errors: signoff/pending)
     make test     # the project's tests: the stress script's tests (pytest) and the sequencer's
                   # self-checking Icarus bench
 
@@ -86,7 +87,38 @@ builds the logic and runs `signoff run` on each configuration in `signoff/`.
 
 ## Results
 
-RESULTS-TABLE
+Every figure below is from schematic netlists (estimated wire loads; nothing is drawn
+yet) and names its run: "CI run" is the first full `signoff run` of this step on a clean
+clone, stopped at the end of the session before it had run every bench (its macro and
+stress decks predate the last changes to them);
+"bench run" is `signoff sim signoff/adafuse.toml BENCH --corner C --samples 0` on the
+final cells. A row marked pending is in `signoff/pending` with its reason.
+
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run | state |
+|---|---|---|---|---|---|---|---|---|
+| read_access, RE to DO into one stdcell input | <= 20 ns | 9.46 | 10.44 | 9.39 | 9.05 | 12.19 | access, CI run | met |
+| read_access_10ns (stretch) | <= 10 ns | 9.46 | 10.44 | 9.39 | 9.05 | 12.19 | access, CI run | missed at ss_cold, fs_hot |
+| powerdown_leakage at 125 C, 3.6 V | <= 2 uA | 0.352 | 0.250 | 0.671 | 0.353 | 0.360 | leak, CI run | met |
+| read1_20k, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read1, bench run | met (nominal); 20 mismatch samples not run outside CI |
+| read1_50k (stretch), wrong bits | 0 | 0 | 0 | - | no value | 0 | read1, bench run | sf_cold: no convergent time step |
+| read0_leak at 125 C, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read0, bench run | met (nominal); 20 mismatch samples not run outside CI |
+| program_current | 0.8..1.2 mA | 0.93 / 0.92 (300 / 1 kOhm) | - | - | - | - | one-row scratch deck outside signoff | pending: no value at fs_hot in the CI run |
+| macro_function_tt, macro_function | 0 wrong bits | - | - | - | - | - | macro | pending: run voided (d_cosim time reversal) |
+| program_hv_stress, program_unselected_oxide | 3.63 V, 4.8 V | - | - | - | - | - | stress | pending: no value |
+| read_intact_oxide | 1.5 V | - | - | - | - | - | read_stress | pending: no value |
+| read_supply_current (tt) | 200 uA | see signoff/pending | | | | | iread | |
+| model_agreement, sequencer rows | | - | | | | | | pending: not built |
+
+Other figures met on the way (scratch decks of one block or one row at tt, outside
+signoff): the fuse broke 200 ns after the pulse began with VPP at 6.6 V and 0.93 mA
+flowed at a 300 ohm filament (one row, 16-row array likewise); the level shifters and
+H drivers took the right state at all five corners (one row's and one column's
+shifters with the word-line, SELH and bit-line drivers); the powered-down macro drew
+42 uA before the shifters' inputs were gated in read (docs/failures.md, item 10).
+
+Time per run, one core (R8): the whole macro costs about 0.4 s a time step with KLU
+(2,800 devices), 3 minutes for the first 245 ns at tt; a row-level read bench about
+1 minute. The whole-macro run did not complete in this step (signoff/pending).
 
 ## Files
 
