@@ -106,7 +106,7 @@ final cells. A row marked pending is in `signoff/pending` with its reason.
 | macro_function_tt, macro_function | 0 wrong bits | - | - | - | - | - | macro | pending: run voided (d_cosim time reversal) |
 | program_hv_stress, program_unselected_oxide | 3.63 V, 4.8 V | - | - | - | - | - | stress | pending: no value |
 | read_intact_oxide | 1.5 V | - | - | - | - | - | read_stress | pending: no value |
-| read_supply_current (tt) | 200 uA | see signoff/pending | | | | | iread | |
+| read_supply_current (tt, 3.3 V, row of 1 kOhm bits read back to back) | <= 200 uA | 113.5 | | | | | iread, CI run | met |
 | model_agreement, sequencer rows | | - | | | | | | pending: not built |
 
 Other figures met on the way (scratch decks of one block or one row at tt, outside
