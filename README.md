@@ -99,9 +99,11 @@ final cells. A row marked pending is in `signoff/pending` with its reason.
 | read_access, RE to DO into one stdcell input | <= 20 ns | 9.46 | 10.44 | 9.39 | 9.05 | 12.19 | access, CI run | met |
 | read_access_10ns (stretch) | <= 10 ns | 9.46 | 10.44 | 9.39 | 9.05 | 12.19 | access, CI run | missed at ss_cold, fs_hot |
 | powerdown_leakage at 125 C, 3.6 V | <= 2 uA | 0.352 | 0.250 | 0.671 | 0.353 | 0.360 | leak, CI run | met |
-| read1_20k, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read1, bench run | met (nominal); 20 mismatch samples not run outside CI |
+| read1_20k, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read1, bench run | met |
+| read1_20k_mismatch, 20 samples | 0 | 0 in 19, 1 no value | | | 0 in 19, 1 no value | | read1, bench run with samples | pending: one sample at each corner finds no convergent time step |
 | read1_50k (stretch), wrong bits | 0 | 0 | 0 | - | no value | 0 | read1, bench run | sf_cold: no convergent time step |
-| read0_leak at 125 C, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read0, bench run | met (nominal); 20 mismatch samples not run outside CI |
+| read0_leak at 125 C, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read0, bench run | met |
+| read0_leak_mismatch at 125 C, 20 samples | 0 | 0 (lowest S 2.15 V) | | | | 0 (lowest S 2.22 V) | read0, bench run with samples | met |
 | program_current | 0.8..1.2 mA | 0.93 / 0.92 (300 / 1 kOhm) | - | - | - | - | one-row scratch deck outside signoff | pending: no value at fs_hot in the CI run |
 | macro_function_tt, macro_function | 0 wrong bits | - | - | - | - | - | macro | pending: run voided (d_cosim time reversal) |
 | program_hv_stress, program_unselected_oxide | 3.63 V, 4.8 V | - | - | - | - | - | stress | pending: no value |
