@@ -72,3 +72,12 @@ blocks at the corner named, unless a bench is named.
    clamp first through the isolation device, and the inverter's trip (about 1.2 V)
    sat above the clamp. Fix: trip lowered to about 1.0 V (NMOS 4 um, PMOS 0.3/0.6 um)
    and the window lengthened by half (af_rdctl capacitors 7.6 um square).
+12. **Open: runs with no convergent time step** (read1 mismatch samples 5 at sf_cold and
+   16 at tt, read_stress at tt, ss_cold and fs_hot, stress at fs_hot and sf_cold, program
+   at fs_hot, read1 at 50 kOhm at sf_cold). ngspice names the row's isolated-well diode
+   (kit isolbox) or a filament's knee diode. Cause not found in this step; what was
+   ruled out: the maximum time step alone, rshunt, gmin, the solver (KLU or the default).
+   Listed in signoff/pending.
+13. **Open: the whole-macro run is voided** (macro bench at tt, outside CI): d_cosim's
+   Icarus shim prints "time reversal" errors when ngspice rejects a time step just after
+   a logic event. Not mended in this step; listed in signoff/pending.
