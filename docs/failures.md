@@ -75,9 +75,10 @@ blocks at the corner named, unless a bench is named.
 12. **Open: runs with no convergent time step** (read1 mismatch samples 5 at sf_cold and
    16 at tt, read_stress at tt, ss_cold and fs_hot, stress at fs_hot and sf_cold, program
    at fs_hot, read1 at 50 kOhm at sf_cold). ngspice names the row's isolated-well diode
-   (kit isolbox) or a filament's knee diode. Cause not found in this step; what was
-   ruled out: the maximum time step alone, rshunt, gmin, the solver (KLU or the default).
-   Listed in signoff/pending.
+   (kit isolbox) or a filament's knee diode. Cause not found, and nothing was tried on
+   these runs in this step (rshunt, gmin and trapezoidal integration had been tried on
+   the earlier breakdown failure, item 3a, and had not helped there). Listed in
+   signoff/pending.
 13. **Open: the whole-macro run is voided** (macro bench at tt, outside CI): d_cosim's
    Icarus shim prints "time reversal" errors when ngspice rejects a time step just after
    a logic event. Not mended in this step; listed in signoff/pending.
