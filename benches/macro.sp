@@ -13,7 +13,8 @@ adafuse macro: the whole macro programs 16 bits through the sequencer and reads 
 * Program supply (bench, outside the IP): VPP and VMID follow VPP_REQ with a first
 * order ramp (60 ns time constant): read level VPP = VMID = vread; program level
 * VPP = vpp_prog, VMID = vmid_ratio * vpp_prog; 1 ohm source resistance.
-* VRB = vrb through 1 ohm; IREF: 10 uA into the pin.
+* VRB = vrb straight from its source (with 1 ohm in series the run found no first time
+* point); IREF: 10 uA into the pin.
 * Build first: make rtl (build/rtl/macro_job.vvp).
 * KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
 .option klu
