@@ -43,23 +43,53 @@ Rvmid vmids vmid 1
 * ---- clock and reset of the logic ----
 * The sequencer's 10 MHz clock is a digital oscillator: it runs only inside the logic
 * (it never reaches the macro, whose every pin gets real edges from a stdcell buffer),
-* so its edges cost the analog solver nothing. Reset: real edge through 1 kOhm.
+* so its edges cost the analog solver nothing. Rising edges at 95.1 ns + k * 100 ns,
+* 5.1 ns past the 10 ns grid of the logic's time unit (benches/macro_job.sv explains
+* the timing). d_cosim cannot undo a time step: ngspice's step is capped at 9 ns (the
+* tran line), under one unit of the logic's time, so a step that ngspice rejects after
+* the logic has run never takes it back by more than one unit. kick toggles 12 ns
+* after each clock edge so that the logic runs each edge. DO (each pin through
+* adc_bridge) and the reset reach the logic through XSPICE flip-flops clocked 80 ns
+* after each rising edge (clks). Reset: real edge through 1 kOhm.
 Vosc cntl 0 0.5
-aclk cntl d_clk osc10
-.model osc10 d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180
-+                  rise_delay=100p fall_delay=100p)
+aclk cntl d_clk osc_clk
+.model osc_clk d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=198
++                    rise_delay=100p fall_delay=100p)
+akick cntl d_kick osc_kick
+.model osc_kick d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=154.8
++                     rise_delay=100p fall_delay=100p)
+aclks cntl d_clks osc_clks
+.model osc_clks d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=270
++                     rise_delay=100p fall_delay=100p)
 Vrst rst_src 0 pwl(0 0 499.9n 0 500.1n {vdd})
 Rrst rst_src rst_a 1k
 abin [rst_a do7 do6 do5 do4 do3 do2 do1 do0]
-+    [d_rst d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0] adc12
++    [a_rst a_do7 a_do6 a_do5 a_do4 a_do3 a_do2 a_do1 a_do0] adc12
 .model adc12 adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
+afr a_rst d_clks NULL NULL d_rst NULL ffs
+af7 a_do7 d_clks NULL NULL d_do7 NULL ffs
+af6 a_do6 d_clks NULL NULL d_do6 NULL ffs
+af5 a_do5 d_clks NULL NULL d_do5 NULL ffs
+af4 a_do4 d_clks NULL NULL d_do4 NULL ffs
+af3 a_do3 d_clks NULL NULL d_do3 NULL ffs
+af2 a_do2 d_clks NULL NULL d_do2 NULL ffs
+af1 a_do1 d_clks NULL NULL d_do1 NULL ffs
+af0 a_do0 d_clks NULL NULL d_do0 NULL ffs
+.model ffs d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0)
 
 * ---- the logic: one input vector, one output vector, MSB first (see macro_job.sv) ----
-ajob [d_clk d_rst d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0]
+ajob [d_kick d_clk d_rst d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0]
 +    [d_a3 d_a2 d_a1 d_a0 d_c2 d_c1 d_c0 d_re d_pgm d_pp d_vreq d_strobe d_fin
 +     d_failany d_errany d_fc4 d_fc3 d_fc2 d_fc1 d_fc0
 +     d_ec7 d_ec6 d_ec5 d_ec4 d_ec3 d_ec2 d_ec1 d_ec0] job
-.model job d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_job.vvp"] delay=100p)
+.model job d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_job.vvp"] delay=25n)
+* Guard: the logic's outputs reach the analog side 25 to 34 ns after a rising clock
+* edge. Arriving at them with a long time step left ngspice with no convergent step
+* right after the output edges (docs/failures.md, item 16); this source's corners
+* (24 and 34 ns after each rising edge) make ngspice shorten its step before them.
+* It drives only its own resistor.
+Vgrd grd 0 pulse(0 1 119.1n 0.1n 0.1n 10n 100n)
+Rgrd grd 0 1meg
 
 * ---- out of the logic: 1.2 V, 200 ps edges, then a kit buffer per macro pin ----
 about [d_a3 d_a2 d_a1 d_a0 d_c2 d_c1 d_c0 d_re d_pgm d_pp d_vreq d_strobe]
@@ -83,9 +113,9 @@ xbvreq vpp_req vreq_d vdd 0 sg13g2_buf_1
 XDUT a0 a1 a2 a3 c0 c1 c2 re pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
 
 .control
-save v(strobe) v(fin) v(failany) v(fc4) v(fc3) v(fc2) v(fc1) v(fc0) v(do0) v(do1) v(do2) v(do3) v(do4) v(do5) v(do6) v(do7) v(pp) v(vpp) v(pgm) v(re)
+save v(vdd) v(strobe) v(fin) v(failany) v(fc4) v(fc3) v(fc2) v(fc1) v(fc0) v(do0) v(do1) v(do2) v(do3) v(do4) v(do5) v(do6) v(do7) v(pp) v(vpp) v(pgm) v(re)
 stop when v(fin) > 0.6
-tran 0.1n 150u 0 50n
+tran 0.1n 150u 0 9n
 let vh = 0.5*v(vdd)[length(time)-1]
 let bit_errors = 0
 let tprev = 0
@@ -126,13 +156,11 @@ while k le 16
 end
 let tend = time[length(time)-1]
 let sim_us = tend*1e6
-let fail_bits = 0
-meas tran f4 find v(fc4) at=$&tend
-meas tran f3 find v(fc3) at=$&tend
-meas tran f2 find v(fc2) at=$&tend
-meas tran f1 find v(fc1) at=$&tend
-meas tran f0 find v(fc0) at=$&tend
-let fail_bits = 16*(f4 > vh) + 8*(f3 > vh) + 4*(f2 > vh) + 2*(f1 > vh) + (f0 > vh)
+* fail count: the logic's 5-bit count at the last time point ("gt", since ">" in a
+* let line is an output redirection)
+let nl = length(time)-1
+let fail_bits = 16*(v(fc4)[nl] gt vh) + 8*(v(fc3)[nl] gt vh) + 4*(v(fc2)[nl] gt vh)
+let fail_bits = fail_bits + 2*(v(fc1)[nl] gt vh) + (v(fc0)[nl] gt vh)
 print bit_errors
 print fail_bits
 print sim_us

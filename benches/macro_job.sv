@@ -14,6 +14,12 @@
 // unknown DO bit (adc_bridge gives X between its thresholds) counts as an
 // error.
 //
+// In the whole-macro deck DO and rst_n reach the logic through XSPICE
+// flip-flops clocked 80 ns after each rising clock edge, so the logic's
+// inputs change only at known moments: what af_seq and the read logic take
+// as DO at a rising edge is what the pins held 20 ns before it (RE rose at
+// most 35 ns after the previous rising edge).
+//
 // Defaults are for a 20 ns clock: P = 25 cycles (500 ns first pulse, then 1,
 // 2, 4, 8 us), T_VPP_UP = T_VPP_DOWN = 15 cycles (300 ns), T_SETUP = 3,
 // T_READ = 2 (40 ns from RE to the sample), T_RGAP = 2. The d_cosim top below
@@ -25,7 +31,8 @@
 //
 // d_cosim wrapper: one input vector, one output vector. ivlng maps the
 // vector ports MSB first: element 0 of the d_cosim instance's input list is
-// din[9], element 0 of its output list is dout[27]. Bit order:
+// din[10], element 0 of its output list is dout[27]. Bit order:
+//   din[10]     kick      (no logic; see below)
 //   din[9]      clk
 //   din[8]      rst_n
 //   din[7:0]    do[7:0]   (the macro's DO, addressed row)
@@ -42,7 +49,20 @@
 //   dout[12:8]  fail_cnt[4:0]  (bits that failed to program, 0 .. 16)
 //   dout[7:0]   err_cnt[7:0]   (bits read wrong in the read phase, 0 .. 128)
 
-`timescale 1ns / 1ps
+// Time unit 10 ns, and no finer precision anywhere in the build (af_seq has no
+// `timescale of its own and takes this one). ivlng, d_cosim's Icarus shim,
+// moves Icarus on in whole units of the precision, and only when an input
+// changes; it prints "Error: time reversal" when ngspice, after a time step in
+// which the logic ran, rejects that step and goes back by more than one unit
+// (the logic cannot be rolled back). The whole-macro deck caps ngspice's step
+// below 10 ns, so no retried step goes back further than one unit. Its clock
+// edges sit 5.1 ns past the 10 ns grid: Icarus takes each edge at the grid
+// point before it, but runs the logic only once a later input moves it on by
+// a unit, so the deck toggles `kick` 12 ns after every clock edge. Outputs
+// then reach the analog side 25 to 34 ns after the rising edge that made
+// them (d_cosim's output delay, 25 ns, counted from the end of the time step
+// in which the edge was taken).
+`timescale 10ns / 10ns
 
 module macro_job #(
     parameter integer T_SETUP    = 3,
@@ -216,7 +236,7 @@ endmodule
 
 // The d_cosim top: one input vector, one output vector (bit order above).
 module macro_job_cosim (
-    input  wire [9:0]  din,
+    input  wire [10:0] din,
     output wire [27:0] dout
 );
     wire [3:0] a;
@@ -229,7 +249,7 @@ module macro_job_cosim (
     // P = 5 cycles (500 ns, then 1, 2, 4, 8 us), VPP waits 300 ns, RE to sample 100 ns.
     macro_job #(.T_SETUP(1), .T_VPP_UP(3), .P(5), .T_VPP_DOWN(3), .T_REC(1),
                 .T_READ(1), .T_RGAP(1)) u_job (
-        .clk(din[9]), .rst_n(din[8]), .do_i(din[7:0]),
+        .clk(din[9]), .rst_n(din[8]), .do_i(din[7:0]),   // din[10]: the deck's kick
         .a(a), .c(c), .re(re), .pgm(pgm), .pp(pp), .vpp_req(vpp_req),
         .strobe(strobe), .finished(finished), .fail_any(fail_any), .err_any(err_any),
         .fail_cnt(fail_cnt), .err_cnt(err_cnt));

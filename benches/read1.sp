@@ -1,14 +1,17 @@
 adafuse read1: a row of eight programmed bits, filaments from 300 ohm up to rfil_read
 * One af_row with its eight senses, read through the read-window timer af_rdctl and
-* loaded by the eight column multiplexers (af_colmux, the next stage). Read level:
+* loaded by the eight column multiplexers (af_colmux, the next stage), whose latches
+* drive the output level shifters (af_outshift) to the DO pins, each loaded by one kit
+* stdcell input on the corner's 1.2 V supply (vdd). Read level:
 * VPP = VMID = vread, VRB = vrb, IREF 10 uA. Inputs come from sources at VMID level
 * through 1 kOhm with 200 ps edges. Bit C has filament rfC, geometric from 300 ohm to
-* rfil_read (bit 7). Figures: errors (bits not latched as 1 at the window's end) and
+* rfil_read (bit 7). Figures: errors (DO pins not at 1, read 2 ns after the window ends) and
 * s_worst_v (the highest sense node among the bits when the latch closes).
 .param rfil_read=20000
 .include cells/af_row.spice
 * power-up: supplies ramp from 0 over 50 ns and the run starts from 0 V (uic)
 Vpwr pwr 0 pwl(0 0 50n 1)
+Vvdd vdd 0 pwl(0 0 50n {vdd})
 Vpp vpp 0 pwl(0 0 50n {vread})
 Vmid vmid 0 pwl(0 0 50n {vread})
 Vrb vrb 0 pwl(0 0 50n {vrb})
@@ -56,17 +59,28 @@ XM4 d4 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmi
 XM5 d5 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q5 qb5 vmid 0 af_colmux
 XM6 d6 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q6 qb6 vmid 0 af_colmux
 XM7 d7 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q7 qb7 vmid 0 af_colmux
+* output level shifters to the DO pins, one kit stdcell input on each
+XO0 q0 do0 vmid vdd 0 af_outshift
+XO1 q1 do1 vmid vdd 0 af_outshift
+XO2 q2 do2 vmid vdd 0 af_outshift
+XO3 q3 do3 vmid vdd 0 af_outshift
+XO4 q4 do4 vmid vdd 0 af_outshift
+XO5 q5 do5 vmid vdd 0 af_outshift
+XO6 q6 do6 vmid vdd 0 af_outshift
+XO7 q7 do7 vmid vdd 0 af_outshift
+.include benches/do_load.inc
 .control
 tran 20p 280n 0 1n uic
 let vh = v(vmid)[length(time)-1]/2
 meas tran tlat when v(lat)=$&vh fall=1 td=200n
 let tq = tlat + 2n
+let vhd = v(vdd)[length(time)-1]/2
 let errors = 0
 let s_worst_v = 0
 foreach c 0 1 2 3 4 5 6 7
-  meas tran qv find v(q$c) at=$&tq
+  meas tran qv find v(do$c) at=$&tq
   meas tran sv find v(xrow.s$c) at=$&tlat
-  if qv < vh
+  if qv < vhd
     let errors = errors + 1
   end
   if sv > s_worst_v

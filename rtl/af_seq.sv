@@ -42,7 +42,9 @@
 // clock cycles; then every output is known in the first cycle after reset.
 // A reset during operation may be a single cycle long.
 
-`timescale 1ns / 1ps
+// No `timescale here: the logic is synchronous and has no delays, so it takes the
+// time unit of whatever is compiled before it (each bench sets its own; the
+// whole-macro run needs a 10 ns precision, see benches/macro_job.sv).
 
 module af_seq #(
     parameter integer T_SETUP    = 3,   // PGM high to VPP_REQ high, cycles

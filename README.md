@@ -75,7 +75,8 @@ step ends `SIGNOFF OPEN` (everything that fails is on the pending list).
 
     make main     # the main job: the whole macro at typical programs 16 bits (row r, column r mod 8)
                   # through the sequencer and reads all 128 back, printing the bit map and bit_errors
-                  # (in this step the run is voided by d_cosim "time reversal" errors: signoff/pending)
+                  # (in this step the run stops at the first program pulse with no convergent time
+                  # step: signoff/pending)
     make test     # the project's tests: the stress script's tests (pytest) and the sequencer's
                   # self-checking Icarus bench
 
@@ -99,11 +100,11 @@ final cells. A row marked pending is in `signoff/pending` with its reason.
 | read_access, RE to DO into one stdcell input | <= 20 ns | 9.46 | 10.44 | 9.39 | 9.05 | 12.19 | access, CI run | met |
 | read_access_10ns (stretch) | <= 10 ns | 9.46 | 10.44 | 9.39 | 9.05 | 12.19 | access, CI run | missed at ss_cold, fs_hot |
 | powerdown_leakage at 125 C, 3.6 V | <= 2 uA | 0.352 | 0.250 | 0.671 | 0.353 | 0.360 | leak, CI run | met |
-| read1_20k, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read1, bench run | met |
-| read1_20k_mismatch, 20 samples | 0 | 0 in 19, 1 no value | | | 0 in 19, 1 no value | | read1, bench run with samples | pending: one sample at each corner finds no convergent time step |
-| read1_50k (stretch), wrong bits | 0 | 0 | 0 | - | no value | 0 | read1, bench run | sf_cold: no convergent time step |
-| read0_leak at 125 C, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read0, bench run | met |
-| read0_leak_mismatch at 125 C, 20 samples | 0 | 0 (lowest S 2.15 V) | | | | 0 (lowest S 2.22 V) | read0, bench run with samples | met |
+| read1_20k, wrong bits at the DO pins | 0 | 0 | 0 | 0 | 0 | 0 | read1, bench run | met |
+| read1_20k_mismatch, 20 samples | 0 | 0 in 18, 2 no value | | | 0 in 20 | | read1, bench run with samples | pending: two samples at tt find no convergent time step |
+| read1_50k (stretch), wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read1, bench run | met |
+| read0_leak at 125 C, wrong bits at the DO pins | 0 | 0 (lowest S 2.32 V) | 0 (2.62 V) | 0 (1.06 V) | 0 (2.22 V) | 0 (2.29 V) | read0, bench run | met; at ff_hot the lowest sense node is only about 0.06 V above the inverter's trip |
+| read0_leak_mismatch at 125 C, 20 samples | 0 | 0 (lowest S 2.15 V) | | | 0 (lowest S 2.02 V) | 0 (lowest S 2.22 V) | read0, bench run with samples | met |
 | program_current | 0.8..1.2 mA | 0.93 / 0.92 (300 / 1 kOhm) | - | - | - | - | one-row scratch deck outside signoff | pending: no value at fs_hot in the CI run |
 | macro_function_tt, macro_function | 0 wrong bits | - | - | - | - | - | macro | pending: run voided (d_cosim time reversal) |
 | program_hv_stress, program_unselected_oxide | 3.63 V, 4.8 V | - | - | - | - | - | stress | pending: no value |
@@ -118,9 +119,14 @@ H drivers took the right state at all five corners (one row's and one column's
 shifters with the word-line, SELH and bit-line drivers); the powered-down macro drew
 42 uA before the shifters' inputs were gated in read (docs/failures.md, item 10).
 
-Time per run, one core (R8): the whole macro costs about 0.4 s a time step with KLU
-(2,800 devices), 3 minutes for the first 245 ns at tt; a row-level read bench about
-1 minute. The whole-macro run did not complete in this step (signoff/pending).
+Time per run, one core (R8): the whole macro (2,800 devices) costs 0.2 to 0.4 s a time
+step with KLU. Macro bench at tt as committed, run outside CI on one core beside seven
+other runs: 1.82 us of the job in 9 minutes (2,814 time points, 0.19 s each; the
+power-up alone took 1,157 points, then about 40 points a clock cycle when the pins are
+still and 150 to 450 at each edge of the pins), where it stopped (signoff/pending). The
+whole job, about 30 us at tt (16 programs of about 1.5 us and 16 reads), would need
+roughly 25,000 points, over an hour on one core; no corner has completed, so no
+per-corner time can be given yet. A row-level read bench takes about 30 s.
 
 ## Files
 

@@ -79,6 +79,41 @@ blocks at the corner named, unless a bench is named.
    these runs in this step (rshunt, gmin and trapezoidal integration had been tried on
    the earlier breakdown failure, item 3a, and had not helped there). Listed in
    signoff/pending.
-13. **Open: the whole-macro run is voided** (macro bench at tt, outside CI): d_cosim's
-   Icarus shim prints "time reversal" errors when ngspice rejects a time step just after
-   a logic event. Not mended in this step; listed in signoff/pending.
+13. **Whole-macro run voided by d_cosim "time reversal" errors** (macro bench, tt,
+   outside CI). Cause: ivlng moves Icarus on in units of the logic's precision (1 ps
+   then) and cannot go back; when ngspice rejected a step in which the logic had run,
+   it went back by up to 50 ns (the step cap then). Fix: the logic's precision is
+   10 ns (af_seq has no `timescale of its own; benches/macro_job.sv sets 10 ns) and
+   the deck caps the step at 9 ns, so no retried step goes back a whole unit. Two
+   runs of the first 1.3 to 1.8 us at tt printed no such error (runs M1..M6 below).
+14. **Logic outputs held back half a clock** (same deck, first try of fix 13): ivlng
+   runs the logic only when an input moves Icarus on by a whole unit; with the clock
+   edge 5.1 ns past the grid, the edge was applied but not run until the next input
+   (the falling edge), whose outputs then lay 55 ns in the past and made d_cosim cut
+   ngspice's step into the past ("Timestep too small" at 1.32 us). Fix: the deck
+   toggles an extra input (kick) 12 ns after each clock edge, and the output delay is
+   25 ns, so every output reaches the analog side 25 to 34 ns after its clock edge
+   (loop-back deck with the macro replaced by resistors: PGM at 25.35 ns, PP at
+   25.35 ns, RE at 27.85 ns after their edges). DO and the reset reach the logic
+   through XSPICE flip-flops clocked 80 ns after each rising edge, so the logic's
+   inputs change only at known moments.
+15. **Macro deck's own lines** (loop-back deck): v(vdd), which the read-out uses, was
+   not saved; `let x = (a > b)` is an output redirection in ngspice's control
+   language. Fix: v(vdd) saved; the fail count uses `gt` and the last time point.
+16. **Open: the whole macro stops at the first program pulse** (macro bench at tt,
+   runs outside CI, one core each, each with one change): "Timestep too small" on the
+   first step after an output edge of the logic: 0.92 us (address and PGM edges; with
+   and without KLU), 1.32 us (PP rising: rshunt 1e9, rshunt 1e12, gmin 1e-11, a 25.3 ns
+   output delay), and, with the guard source now in the deck (its corners shorten the
+   step before the output edges), 1.82 us (PP falling, end of the first pulse). A run
+   that stopped at 1.3205 us by design (steps under 0.8 ns) went through the PP edge.
+   Cause not found; listed in signoff/pending.
+17. **Read benches never used the corner's 1.2 V supply** (CI: "the deck of bench read1
+   never uses {vdd}", which failed read1_20k at every corner, and so the planted fault
+   could not be judged). Fix: read1 and read0 now carry the read path to the pins: the
+   column latches drive af_outshift on vdd, each DO loaded by one kit stdcell input,
+   and the errors are counted at DO.
+18. **KLU and the whole-macro read** (read_stress, tt, outside CI): with KLU the run
+   finds no convergent step at 234.5 ns in every variant tried (rshunt 1e12: same
+   instant; rshunt 1e9: 294.5 ns); the same deck with ngspice's default solver ran
+   through (300 ns in 460 s against 180 s with KLU). Not yet changed in the deck.

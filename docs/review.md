@@ -15,8 +15,8 @@ in the README's table.
 | R4 MP1b overstress at breakdown | current limit inside the bit (MP1a is the mirror's output, WL = VGL); the bit line is a stiff VPP | stress bench prints x_minus_f_max_v, and hv_max_v names the worst device | open: the transient at breakdown is not cured (signoff/pending, program_hv_stress); the time step around breakdown is not printed yet |
 | R5 no headroom for 1 mA | path is bit-line driver, MP1a, MP1b only; MP1a 12 um, MP1b 24 um; mirror replica in af_limiter | program bench, ifuse_ma at rfil 300 and 1000 ohm, every corner; one-row scratch run at tt: 0.93 and 0.92 mA | partly shown (tt, outside signoff) |
 | R6 crossing PMOS with its n-well on VPP | the limiter's crossing PMOS (MX1, MX2), MP1b, MDC and the shifters' stacked PMOS sit in own n-wells at their sources | stress bench: hv_max_v counts all four terminals; tests/test_stress.py has a device overstressed only bulk to drain (passes) | script tested; bench value pending |
-| R7 no window for the read clamp | sense current mirrored from IREF (7 uA), isolation device W/L 11, self-timed window (af_rdctl, about 10 to 12 ns) after which DO is latched and S parked | read1 and read0 benches at every corner (bench runs: 0 wrong bits at all five corners); read0 with 20 mismatch samples at tt and at fs_hot: 0 wrong bits; read1 with 20 samples at tt and at sf_cold: 0 wrong bits in 19, one sample each with no convergent time step; read_stress | read0 met; read1 mismatch and read_stress pending |
-| R8 whole-macro run overruns CI | 10 MHz sequencer clock, power-up transient instead of an operating point, behavioural filament written without voltage sources | macro bench prints sim_us; cost per time step in the README | open: the whole-macro run did not complete in this step (signoff/pending) |
+| R7 no window for the read clamp | sense current mirrored from IREF (7 uA), isolation device W/L 11, self-timed window (af_rdctl, about 10 to 12 ns) after which DO is latched and S parked | read1 and read0 benches at every corner, errors counted at the DO pins (bench runs: 0 wrong bits at all five corners, read1 also at 50 kOhm); read0 with 20 mismatch samples at tt, sf_cold and fs_hot: 0 wrong bits; read1 with 20 samples: 0 wrong bits in all 20 at sf_cold and in 18 at tt, two samples at tt with no convergent time step; read_stress | read0 met; read1 mismatch and read_stress pending |
+| R8 whole-macro run overruns CI | 10 MHz sequencer clock, power-up transient instead of an operating point, behavioural filament written without voltage sources; step capped at 9 ns so that d_cosim never has to go back (docs/failures.md, items 13 and 14) | macro bench prints sim_us; cost per time point in the README (tt: 0.19 s a point, 1.82 us in 9 minutes before the run stopped) | open: the whole-macro run stops at the first pulse (item 16) and would take over an hour per corner (signoff/pending) |
 | R9 access budget with no reserve | decode, row selection and the mux in the VMID domain; only 10 input shifters and 8 output shifters see 1.2 V | access bench prints t_in_ns, t_win_ns, t_sense_ns, t_out_ns; t_access 9.0 to 12.2 ns at the five corners (CI run) | met |
 | R10 sense currents lift SL before the pulse | in program only the selected row's GISO and sense pull-up are on; the foot holds SL while the oxide is intact | program bench prints sl_pre_mv with 16 bits already programmed; one-row scratch run at tt: SL 0.06 mV before breakdown | partly shown (tt, outside signoff) |
 
