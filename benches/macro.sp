@@ -18,6 +18,11 @@ adafuse macro: the whole macro programs 16 bits through the sequencer and reads 
 * Build first: make rtl (build/rtl/macro_job.vvp).
 * KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
 .option klu
+* reltol 1e-3 for this bench alone (the project's is 1e-4): its figures are digital (the
+* bit map and the fail count). At tt the whole macro ran eight programs (14.9 us) before
+* it stopped at 1e-3, against one (1.8 us) at 1e-4 (docs/failures.md, item 16). Every
+* analog row is judged by its own bench at 1e-4.
+.option reltol=1e-3
 .include cells/af_row.spice
 .include cells/af_array.spice
 .include cells/af_macro.spice

@@ -75,8 +75,8 @@ step ends `SIGNOFF OPEN` (everything that fails is on the pending list).
 
     make main     # the main job: the whole macro at typical programs 16 bits (row r, column r mod 8)
                   # through the sequencer and reads all 128 back, printing the bit map and bit_errors
-                  # (in this step the run stops at the first program pulse with no convergent time
-                  # step: signoff/pending)
+                  # (in this step the run stops before the job ends, at tt after eight of the 16
+                  # programs, with no convergent time step: signoff/pending)
     make test     # the project's tests: the stress script's tests (pytest) and the sequencer's
                   # self-checking Icarus bench
 
@@ -89,26 +89,27 @@ builds the logic and runs `signoff run` on each configuration in `signoff/`.
 ## Results
 
 Every figure below is from schematic netlists (estimated wire loads; nothing is drawn
-yet) and names its run: "CI run" is the first full `signoff run` of this step on a clean
-clone, stopped at the end of the session before it had run every bench (its macro and
-stress decks predate the last changes to them);
-"bench run" is `signoff sim signoff/adafuse.toml BENCH --corner C --samples 0` on the
-final cells. A row marked pending is in `signoff/pending` with its reason.
+yet) and names its run: "CI run" is a full `.ci/run` of this step's decks on a clean
+clone with an empty HOME (it ended `SIGNOFF OPEN`; 69 minutes on 8 cores with two
+single-core macro runs beside it); "bench run" is `signoff sim signoff/adafuse.toml BENCH
+--corner C` on the same cells and decks. A row marked pending is in `signoff/pending`
+with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run | state |
 |---|---|---|---|---|---|---|---|---|
 | read_access, RE to DO into one stdcell input | <= 20 ns | 9.46 | 10.44 | 9.39 | 9.05 | 12.19 | access, CI run | met |
 | read_access_10ns (stretch) | <= 10 ns | 9.46 | 10.44 | 9.39 | 9.05 | 12.19 | access, CI run | missed at ss_cold, fs_hot |
 | powerdown_leakage at 125 C, 3.6 V | <= 2 uA | 0.352 | 0.250 | 0.671 | 0.353 | 0.360 | leak, CI run | met |
-| read1_20k, wrong bits at the DO pins | 0 | 0 | 0 | 0 | 0 | 0 | read1, bench run | met |
-| read1_20k_mismatch, 20 samples | 0 | 0 in 18, 2 no value | | | 0 in 20 | | read1, bench run with samples | pending: two samples at tt find no convergent time step |
-| read1_50k (stretch), wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read1, bench run | met |
-| read0_leak at 125 C, wrong bits at the DO pins | 0 | 0 (lowest S 2.32 V) | 0 (2.62 V) | 0 (1.06 V) | 0 (2.22 V) | 0 (2.29 V) | read0, bench run | met; at ff_hot the lowest sense node is only about 0.06 V above the inverter's trip |
+| read1_20k, wrong bits at the DO pins | 0 | 0 | 0 | 0 | 0 | 0 | read1, CI run | met |
+| read1_20k_mismatch, 20 samples | 0 | 0 in 18, 2 no value | | | 0 in 20 | | read1 with samples, CI run | pending: two samples at tt find no convergent time step |
+| read1_50k (stretch), wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read1, CI run | met |
+| read0_leak at 125 C, wrong bits at the DO pins | 0 | 0 (lowest S 2.32 V) | 0 (2.62 V) | 0 (1.06 V) | 0 (2.22 V) | 0 (2.29 V) | read0, CI run (lowest S: bench run) | met; at ff_hot the lowest sense node is only about 0.06 V above the inverter's trip |
 | read0_leak_mismatch at 125 C, 20 samples | 0 | 0 (lowest S 2.15 V) | | | 0 (lowest S 2.02 V) | 0 (lowest S 2.22 V) | read0, bench run with samples | met |
-| program_current | 0.8..1.2 mA | 0.93 / 0.92 (300 / 1 kOhm) | - | - | - | - | one-row scratch deck outside signoff | pending: no value at fs_hot in the CI run |
-| macro_function_tt, macro_function | 0 wrong bits | - | - | - | - | - | macro | pending: run voided (d_cosim time reversal) |
-| program_hv_stress, program_unselected_oxide | 3.63 V, 4.8 V | - | - | - | - | - | stress | pending: no value |
-| read_intact_oxide | 1.5 V | - | - | - | - | - | read_stress | pending: no value |
+| program_current | 0.8..1.2 mA | 0.93 / 0.92 (300 / 1 kOhm) | - | - | - | - | one-row scratch deck outside signoff; program, CI run | pending: no value (no convergent step at ff_hot and fs_hot, over 25 minutes at the others) |
+| macro_function_tt, macro_function | 0 wrong bits | - | - | - | - | - | macro | pending: the run stops before the job ends (at tt, eight of 16 programs) |
+| program_hv_stress | <= 3.63 V | 4.10 | 3.39 | 4.30 | - | - | stress, CI run | pending: missed at tt and ff_hot (MI of an unselected row as VPP comes up); no value at sf_cold, fs_hot |
+| program_unselected_oxide | <= 4.8 V | 4.10 | 2.85 | 5.13 | - | - | stress, CI run | pending: missed at ff_hot; no value at sf_cold, fs_hot |
+| read_intact_oxide | <= 1.5 V | - | - | - | - | - | read_stress, CI run | pending: no value (no convergent step); a partial run outside CI saw 1.75 V during the power-up ramp |
 | read_supply_current (tt, 3.3 V, row of 1 kOhm bits read back to back) | <= 200 uA | 113.5 | | | | | iread, CI run | met |
 | model_agreement, sequencer rows | | - | | | | | | pending: not built |
 
@@ -120,12 +121,13 @@ shifters with the word-line, SELH and bit-line drivers); the powered-down macro 
 42 uA before the shifters' inputs were gated in read (docs/failures.md, item 10).
 
 Time per run, one core (R8): the whole macro (2,800 devices) costs 0.2 to 0.4 s a time
-step with KLU. Macro bench at tt as committed, run outside CI on one core beside seven
-other runs: 1.82 us of the job in 9 minutes (2,814 time points, 0.19 s each; the
-power-up alone took 1,157 points, then about 40 points a clock cycle when the pins are
-still and 150 to 450 at each edge of the pins), where it stopped (signoff/pending). The
-whole job, about 30 us at tt (16 programs of about 1.5 us and 16 reads), would need
-roughly 25,000 points, over an hour on one core; no corner has completed, so no
+point with KLU. Macro bench at tt, run outside CI on one core beside other runs: at the
+project's reltol 1e-4, 1.82 us of the job in 9 minutes (2,814 points, 0.19 s each; the
+power-up alone took 1,157 points, then about 40 points a clock cycle while the pins are
+still and 150 to 450 at each edge of the pins); at reltol 1e-3 (the deck as committed),
+eight programs of 1.8 us each, one pulse a bit, in 53 minutes (15,709 points, 14.9 us),
+where it stopped (signoff/pending). The whole job at tt (16 programs and 16 reads, about
+34 us) would take about two hours on one core; no corner has completed, so no
 per-corner time can be given yet. A row-level read bench takes about 30 s.
 
 ## Files

@@ -72,13 +72,21 @@ blocks at the corner named, unless a bench is named.
    clamp first through the isolation device, and the inverter's trip (about 1.2 V)
    sat above the clamp. Fix: trip lowered to about 1.0 V (NMOS 4 um, PMOS 0.3/0.6 um)
    and the window lengthened by half (af_rdctl capacitors 7.6 um square).
-12. **Open: runs with no convergent time step** (read1 mismatch samples 5 at sf_cold and
-   16 at tt, read_stress at tt, ss_cold and fs_hot, stress at fs_hot and sf_cold, program
-   at fs_hot, read1 at 50 kOhm at sf_cold). ngspice names the row's isolated-well diode
-   (kit isolbox) or a filament's knee diode. Cause not found, and nothing was tried on
-   these runs in this step (rshunt, gmin and trapezoidal integration had been tried on
-   the earlier breakdown failure, item 3a, and had not helped there). Listed in
-   signoff/pending.
+12. **Open: runs with no convergent time step** (at the end of this step: read1 mismatch
+   samples 3 and 7 at tt, read_stress at tt, stress and program at fs_hot; ngspice
+   names the row's isolated-well diode, kit isolbox, or a filament's knee diode). Each
+   fails at one instant and then at every smaller step down to the minimum: read1 at
+   218.3 ns, as the read-window timer's third stage switches (the last good steps were
+   0.8 ns long); read_stress at 234.5 ns with KLU and 354 ns without; stress and program
+   at fs_hot at 816 ns with and without KLU. Tried on these runs, one change each:
+   rshunt 1e12 and 1e9, gmin 1e-11, abstol 1e-11 with vntol 5e-6 (worse: 5 of 40 read1
+   samples failed against 2 of 40), itl4 100 (the same failure at the same instant), the
+   default solver in place of KLU, and, in a scratch copy, the kit isolbox rebuilt
+   without one of its diodes at a time. Every change but itl4 and the isolbox's
+   breakdown moved or removed the failure of the one run it was tried on, so none is
+   shown to be a cure. The earlier failures (read1 at 50 kOhm at sf_cold, read1 sample 5
+   at sf_cold) went away when the read decks gained the output path (item 17). Cause
+   not found. Listed in signoff/pending.
 13. **Whole-macro run voided by d_cosim "time reversal" errors** (macro bench, tt,
    outside CI). Cause: ivlng moves Icarus on in units of the logic's precision (1 ps
    then) and cannot go back; when ngspice rejected a step in which the logic had run,
@@ -107,7 +115,13 @@ blocks at the corner named, unless a bench is named.
    output delay), and, with the guard source now in the deck (its corners shorten the
    step before the output edges), 1.82 us (PP falling, end of the first pulse). A run
    that stopped at 1.3205 us by design (steps under 0.8 ns) went through the PP edge.
-   Cause not found; listed in signoff/pending.
+   With reltol 1e-3 for this bench alone (now in the deck) the run programmed eight
+   bits, one pulse each, and stopped at 14.9 us, just after the eighth pulse (15,709
+   time points in 53 minutes on one core beside CI). With trapezoidal integration at
+   1e-4 in place of that, the run stopped at the same place (14.92 us against 14.93):
+   the eighth bit's program mode has just ended and its verify read is about to begin,
+   and ngspice names the VRB source or row 0's isolated-well diode. Cause not found;
+   listed in signoff/pending.
 17. **Read benches never used the corner's 1.2 V supply** (CI: "the deck of bench read1
    never uses {vdd}", which failed read1_20k at every corner, and so the planted fault
    could not be judged). Fix: read1 and read0 now carry the read path to the pins: the
