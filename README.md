@@ -91,7 +91,8 @@ builds the logic and runs `signoff run` on each configuration in `signoff/`.
 Every figure below is from schematic netlists (estimated wire loads; nothing is drawn
 yet) and names its run: "CI run" is a full `.ci/run` of this step's decks on a clean
 clone with an empty HOME (it ended `SIGNOFF OPEN`; 69 minutes on 8 cores with two
-single-core macro runs beside it); "bench run" is `signoff sim signoff/adafuse.toml BENCH
+single-core macro runs beside it; a second on the final decks, alone on the machine,
+ended `SIGNOFF OPEN` in 68 minutes with the same figures); "bench run" is `signoff sim signoff/adafuse.toml BENCH
 --corner C` on the same cells and decks. A row marked pending is in `signoff/pending`
 with its reason.
 
