@@ -130,4 +130,5 @@ blocks at the corner named, unless a bench is named.
 18. **KLU and the whole-macro read** (read_stress, tt, outside CI): with KLU the run
    finds no convergent step at 234.5 ns in every variant tried (rshunt 1e12: same
    instant; rshunt 1e9: 294.5 ns); the same deck with ngspice's default solver ran
-   through (300 ns in 460 s against 180 s with KLU). Not yet changed in the deck.
+   through that instant (300 ns in 460 s against 180 s with KLU), but a full run without
+   KLU stopped at 354 ns (item 12), so the deck keeps KLU. Not cured.
