@@ -9,6 +9,8 @@ adafuse access: read access, RE to valid data into one 1.2 V stdcell load, both 
 * t_win_ns (to the sense window of row 5), t_sense_ns (to the last sense output of row 5
 * settling), t_out_ns (last DO after the last sense output).
 * KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
+* trtol = 1: a long step over a self-timed event diverges in the kit's PSP models
+.option trtol=1
 .option klu
 .include cells/af_row.spice
 .include cells/af_array.spice

@@ -21,6 +21,8 @@ cosim_demo: macro_job (af_seq inside) in d_cosim, bridged at 1.2 V through kit s
 * over each second read only.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+* trtol = 1: a long step over a self-timed event diverges in the kit's PSP models
+.option trtol=1
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2
 

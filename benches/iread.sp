@@ -5,6 +5,8 @@ adafuse iread: read supply current, one row of eight bits at 1 kOhm read back to
 * Figure: iread_ua, the current from VPP, VMID and VRB together (the read supply and
 * the read bias); iref_ua is the 10 uA reference, printed apart; idd_ua the 1.2 V side.
 * KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
+* trtol = 1: a long step over a self-timed event diverges in the kit's PSP models
+.option trtol=1
 .option klu
 .include cells/af_row.spice
 .include cells/af_array.spice

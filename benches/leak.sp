@@ -6,6 +6,8 @@ adafuse leak: powered-down macro, current from every supply
 * operating point would leave latches metastable).
 * Figures: ioff_ua (VPP + VMID + VRB + VDD), and each supply's share.
 * KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
+* trtol = 1: a long step over a self-timed event diverges in the kit's PSP models
+.option trtol=1
 .option klu
 .include cells/af_row.spice
 .include cells/af_array.spice

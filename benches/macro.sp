@@ -17,6 +17,8 @@ adafuse macro: the whole macro programs 16 bits through the sequencer and reads 
 * point); IREF: 10 uA into the pin.
 * Build first: make rtl (build/rtl/macro_job.vvp).
 * KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
+* trtol = 1: a long step over a self-timed event diverges in the kit's PSP models
+.option trtol=1
 .option klu
 * reltol 1e-3 for this bench alone (the project's is 1e-4): its figures are digital (the
 * bit map and the fail count). At tt the whole macro ran eight programs (14.9 us) before

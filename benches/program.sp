@@ -12,6 +12,8 @@ adafuse program: one bit through breakdown, filament 300 and 1000 ohm, with prog
 * x_sel_v and x_unsel_v, stack node X of the selected bit and of bit (3, 5) (same
 * column, unselected row) during the pulse; f_nb_margin_v, the lowest F of the
 * programmed neighbours in the selected row less (VMID - 0.5 V), which must stay positive.
+* trtol = 1: a long step over a self-timed event diverges in the kit's PSP models
+.option trtol=1
 .param rf=300 tpp=0.8u tppw=5u
 * KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
 .option klu

@@ -7,6 +7,8 @@ adafuse read0: a row of eight intact bits, each with 100 nA extra leakage
 * through 1 kOhm with 200 ps edges. Every fuse is intact with ileak = 100 nA from F to SL.
 * Figures: errors (DO pins not at 0, read 2 ns after the window ends), s_worst_v (the lowest
 * sense node when the latch closes) and f_max_v (highest fuse node in the window).
+* trtol = 1: a long step over a self-timed event diverges in the kit's PSP models
+.option trtol=1
 .include cells/af_row.spice
 * power-up: supplies ramp from 0 over 50 ns and the run starts from 0 V (uic)
 Vpwr pwr 0 pwl(0 0 50n 1)

@@ -7,6 +7,8 @@ adafuse read1: a row of eight programmed bits, filaments from 300 ohm up to rfil
 * through 1 kOhm with 200 ps edges. Bit C has filament rfC, geometric from 300 ohm to
 * rfil_read (bit 7). Figures: errors (DO pins not at 1, read 2 ns after the window ends) and
 * s_worst_v (the highest sense node among the bits when the latch closes).
+* trtol = 1: a long step over a self-timed event diverges in the kit's PSP models
+.option trtol=1
 .param rfil_read=20000
 .include cells/af_row.spice
 * power-up: supplies ramp from 0 over 50 ns and the run starts from 0 V (uic)

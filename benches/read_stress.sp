@@ -7,6 +7,8 @@ adafuse read_stress: the macro reads every row back to back after program exit
 * any intact antifuse, with the bit and time. The deck prints read_errors (bits read
 * wrong at each read's end), so that the oxide figure comes from a working read.
 * KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
+* trtol = 1: a long step over a self-timed event diverges in the kit's PSP models
+.option trtol=1
 .option klu
 .include cells/af_row.spice
 .include cells/af_array.spice

@@ -10,6 +10,8 @@ adafuse stress: whole macro, one program with mode entry and exit, breakdown inc
 * oxide, and prints hv_max_v, unsel_ox_max_v and fwd_max_v with the worst device,
 * pair and time. The deck prints tbd (breakdown time) and x_minus_f_max_v, the largest
 * X - F of the selected bit (R4). The time step around breakdown is not printed yet.
+* trtol = 1: a long step over a self-timed event diverges in the kit's PSP models
+.option trtol=1
 .param tpp=0.8u tppw=5u
 * KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
 .option klu
