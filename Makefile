@@ -1,9 +1,3 @@
-# adafuse: builds, tests and the sign-off runs.
-#   make test                      the project's own tests (stress script, sequencer bench)
-#   make main                      the main job: whole macro at tt, programs 16 bits, reads 128, prints the bit map
-#   make sim BENCH=read1 CORNER=tt one bench at one corner while working
-#   make signoff                   the whole check (signoff run on each configuration)
-#   make levels                    regenerates cells/af_array.spice and cells/af_macro.spice
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -13,14 +7,18 @@ CORNER  ?= tt
 
 include rtl/rtl.mk
 
-.PHONY: all test pytest levels main sim signoff clean
+.PHONY: all deps test pytest levels main sim signoff clean
 
 all: rtl levels
 
 levels:
 	$(PYTHON) scripts/gen_levels.py
 
-pytest:
+# the packages the tests and scripts import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 test: pytest rtl-test

@@ -245,9 +245,10 @@ module macro_job_cosim (
     wire [4:0] fail_cnt;
     wire [7:0] err_cnt;
 
-    // 10 MHz clock in the whole-macro run (fewer analog breakpoints than 50 MHz):
-    // P = 5 cycles (500 ns, then 1, 2, 4, 8 us), VPP waits 300 ns, RE to sample 100 ns.
-    macro_job #(.T_SETUP(1), .T_VPP_UP(3), .P(5), .T_VPP_DOWN(3), .T_REC(1),
+    // 10 MHz clock. The first pulse, 5.5 us, is 1.5 times the breakdown time at the lowest
+    // oxide voltage of the slow corners (6.22 V); VPP waits 400 ns up and 500 ns down, for a
+    // supply of 60 ns time constant and the macro's own exit.
+    macro_job #(.T_SETUP(2), .T_VPP_UP(4), .P(55), .T_VPP_DOWN(5), .T_REC(1),
                 .T_READ(1), .T_RGAP(1)) u_job (
         .clk(din[9]), .rst_n(din[8]), .do_i(din[7:0]),   // din[10]: the deck's kick
         .a(a), .c(c), .re(re), .pgm(pgm), .pp(pp), .vpp_req(vpp_req),

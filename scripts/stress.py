@@ -11,7 +11,10 @@ script prints after a bench has run:
     intact_ox_max_v = max over t, antifuses whose filament state lat(t) < 0.5, of Vox
     fwd_max_v       = max over t, hv devices of the bulk junction's forward bias:
                       nmos: max(Vb - Vs, Vb - Vd); pmos: max(Vs - Vb, Vd - Vb)
-                      (signed: negative means every junction stayed reverse biased)
+                      (signed: negative means every junction stayed reverse biased);
+                      with --breakdown-settle S, the S seconds after each
+                      filament's breakdown are left out and judged apart as
+                      fwd_bd_max_v
 
 with Vox = max(|Vg - Vd|, |Vg - Vs|, |Vg - Vb|) of the antifuse (the
 sg13_lv_nmos inside the bit cell, af_bit by default).
@@ -497,8 +500,9 @@ def hv_max_v(hv, w):
     return worst_of(items, w)
 
 
-def fwd_max_v(hv, w):
-    """Signed: the largest Vp - Vn over every bulk junction (p side first)."""
+def fwd_max_v(hv, w, keep=None):
+    """Signed: the largest Vp - Vn over every bulk junction (p side first),
+    over the time points where keep is true (all when keep is None)."""
     best = None
     for path, kind, nets in hv:
         v = {t: w.v[w.row[n]] for t, n in zip(MOS_TERMINALS, nets)}
@@ -506,10 +510,24 @@ def fwd_max_v(hv, w):
                      else [("s", "b"), ("d", "b")])
         for p, n in junctions:
             f = v[p] - v[n]
+            if keep is not None:
+                f = np.where(keep, f, -np.inf)
             i = int(f.argmax())
             if best is None or f[i] > best[0]:
                 best = (f[i], path, f"{p}-{n}", w.time[i])
     return best
+
+
+def breakdown_windows(filaments, w, settle):
+    """True at the time points within settle seconds after any filament's
+    state crosses INTACT_BELOW upwards."""
+    inside = np.zeros(w.time.size, dtype=bool)
+    for path, _, _ in filaments:
+        lat = w.v[w.row[path + "." + FILAMENT_STATE]]
+        up = np.nonzero((lat[:-1] < INTACT_BELOW) & (lat[1:] >= INTACT_BELOW))[0] + 1
+        for k in up:
+            inside |= (w.time >= w.time[k - 1]) & (w.time <= w.time[k] + settle)
+    return inside
 
 
 def oxide_items(antifuses, w):
@@ -574,11 +592,13 @@ def intact_ox_max_v(antifuses, filaments, intact_all, w):
 FIGURES = ("hv_max_v", "unsel_ox_max_v", "intact_ox_max_v", "fwd_max_v")
 
 
-def needed_nodes(figures, hv, antifuses, filaments, intact_all):
+def needed_nodes(figures, hv, antifuses, filaments, intact_all, settle=0.0):
     nodes = set()
     if {"hv_max_v", "fwd_max_v"} & set(figures):
         for _, _, nets in hv:
             nodes.update(nets)
+    if "fwd_max_v" in figures and settle > 0:
+        nodes.update(f[0] + "." + FILAMENT_STATE for f in filaments)
     if {"unsel_ox_max_v", "intact_ox_max_v"} & set(figures):
         for af in antifuses:
             nodes.update(af[2])
@@ -606,6 +626,8 @@ def run(args):
         raise StressError("unsel_ox_max_v needs --selected")
     if args.window is not None and args.window[0] > args.window[1]:
         raise StressError("--window T0 T1 needs T0 <= T1")
+    if not args.breakdown_settle >= 0:
+        raise StressError("--breakdown-settle needs a time of 0 s or more")
 
     subckts, top, globals_ = parse_netlist(netlist, search)
     hv, antifuses, filaments = flatten(subckts, top, globals_, args.antifuse_cell.lower())
@@ -614,7 +636,10 @@ def run(args):
     if {"unsel_ox_max_v", "intact_ox_max_v"} & set(figures) and not antifuses:
         raise StressError(f"no {ANTIFUSE_DEVICE} antifuse inside a "
                           f"{args.antifuse_cell} instance in {netlist}")
-    nodes = needed_nodes(figures, hv, antifuses, filaments, args.intact_all)
+    settle = args.breakdown_settle
+    if "fwd_max_v" in figures and settle > 0 and not filaments:
+        raise StressError(f"--breakdown-settle needs {FILAMENT_CELL} instances in {netlist}")
+    nodes = needed_nodes(figures, hv, antifuses, filaments, args.intact_all, settle)
     if args.list_nodes:
         # for the bench's 'save'/'write' line: every node the figures read
         return [" ".join(f"v({n})" for n in sorted(nodes - {"0"}))]
@@ -625,6 +650,18 @@ def run(args):
         if f == "hv_max_v":
             val, path, pair, t = hv_max_v(hv, w)
             kind = "device"
+        elif f == "fwd_max_v" and settle > 0:
+            inside = breakdown_windows(filaments, w, settle)
+            if inside.all():
+                raise StressError("every time point lies within a breakdown's settling time")
+            val, path, pair, t = fwd_max_v(hv, w, ~inside)
+            lines.append(f"{f} = {val:.6f}")
+            lines.append(f"worst: device {path} terminals {pair} at {t:.6e} s")
+            if inside.any():
+                val, path, pair, t = fwd_max_v(hv, w, inside)
+                lines.append(f"fwd_bd_max_v = {val:.6f}")
+                lines.append(f"worst: device {path} terminals {pair} at {t:.6e} s")
+            continue
         elif f == "fwd_max_v":
             val, path, pair, t = fwd_max_v(hv, w)
             kind = "device"
@@ -661,6 +698,9 @@ def main(argv=None):
                     help="treat every antifuse as intact (benches with no filament)")
     ap.add_argument("--window", nargs=2, type=float, metavar=("T0", "T1"),
                     help="judge only T0 <= t <= T1 (s)")
+    ap.add_argument("--breakdown-settle", type=float, default=0.0, metavar="S",
+                    help="fwd_max_v leaves out the S seconds after each filament's "
+                         "breakdown and prints their own worst as fwd_bd_max_v")
     ap.add_argument("--list-nodes", action="store_true",
                     help="print the nodes that the figures need, as v(...) for a "
                          "'write' line, and read no raw file")

@@ -377,3 +377,51 @@ def test_list_nodes():
     nodes = set(p.stdout.split())
     assert {"v(xr0.f0)", "v(sl0)", "v(vpp)", "v(wl1)", "v(xr1.xfil1.lat)"} <= nodes
     assert "v(0)" not in nodes and "v(in)" not in nodes
+
+
+# ------------------------------------------------------------ breakdown settling
+
+BD_T = [0, 1e-9, 2e-9, 2.5e-9, 4e-9, 5e-9]
+
+
+@pytest.mark.parametrize("inside, outside", [(0.5, 0.2), (0.2, 0.5)])
+def test_breakdown_settle_splits_forward_bias(tmp_path, inside, outside):
+    # xr0.xfil0 breaks at 2 ns; the pmos of xr0.xb0 (drain f0, well vpp) is
+    # forward biased by `inside` at 2.5 ns and by `outside` at 5 ns
+    raw = write_raw(tmp_path / "b.raw", BD_T,
+                    af_waves(vpp=3.0, wl0=3.0, wl1=3.0,
+                             xr0_f0=[1.0, 1.0, 1.0, 3.0 + inside, 1.0, 3.0 + outside],
+                             xr0_xfil0_lat=[0.0, 0.0, 1.0, 1.0, 1.0, 1.0]))
+    args = ("--figure", "fwd_max_v", "--netlist", case("af", "top.sp"), "--raw", str(raw))
+    val, dev, pair, t = figure(run(*args, "--breakdown-settle", "1e-9"), "fwd_max_v")
+    assert abs(val - outside) < 1e-6 and t == 5e-9
+    assert (dev, pair) == ("xr0.xb0.xmp1", "d-b")
+    p = run(*args, "--breakdown-settle", "1e-9")
+    m = re.search(r"^fwd_bd_max_v = (\S+)$", p.stdout, re.M)
+    assert m and abs(float(m.group(1)) - inside) < 1e-6
+    val, dev, pair, t = figure(run(*args), "fwd_max_v")
+    assert abs(val - max(inside, outside)) < 1e-6
+
+
+def test_breakdown_settle_no_breakdown(tmp_path):
+    raw = write_raw(tmp_path / "b.raw", BD_T,
+                    af_waves(vpp=3.0, wl0=3.0, wl1=3.0,
+                             xr0_f0=[1.0, 1.0, 1.0, 3.4, 1.0, 1.0]))
+    p = run("--figure", "fwd_max_v", "--netlist", case("af", "top.sp"), "--raw", str(raw),
+            "--breakdown-settle", "1e-9")
+    val, dev, pair, t = figure(p, "fwd_max_v")
+    assert abs(val - 0.4) < 1e-6 and "fwd_bd_max_v" not in p.stdout
+
+
+def test_breakdown_settle_bad_input(tmp_path):
+    raw = write_raw(tmp_path / "b.raw", BD_T, af_waves())
+    args = ("--figure", "fwd_max_v", "--netlist", case("af", "top.sp"), "--raw", str(raw))
+    fails(run(*args, "--breakdown-settle", "-1e-9"), "--breakdown-settle")
+    fails(run(*args, "--breakdown-settle", "nan"), "--breakdown-settle")
+    w = af_waves()
+    del w["xr1.xfil1.lat"]
+    raw = write_raw(tmp_path / "m.raw", BD_T, w)
+    fails(run("--figure", "fwd_max_v", "--netlist", case("af", "top.sp"), "--raw", str(raw),
+              "--breakdown-settle", "1e-9"), "xr1.xfil1.lat")
+    fails(run("--figure", "fwd_max_v", "--netlist", case("fwd.sp"), "--raw", str(raw),
+              "--breakdown-settle", "1e-9"), "af_filament")
