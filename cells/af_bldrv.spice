@@ -1,7 +1,3 @@
-* af_bldrv: H-domain bit-line driver of one column, from the column shifter's OUTB
-* (VMID when the column is selected in program, VPP otherwise): BL = VPP when selected,
-* else VMID. It is the stiff source of the selected bit's mirror output device MP1a.
-* Junction areas: ad = as = W*0.34u, pd = ps = 2*(W+0.34u).
 .subckt af_bldrv ONB BL VPP VMID VSS
 * MBP: 1 mA at about 0.15 V drop with Vsg = VPP - VMID; the limiter holds a one-tenth
 * replica (MBR) so that the drop is in the mirror's reference too

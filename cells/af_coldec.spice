@@ -1,11 +1,5 @@
-* af_coldec: 3-to-8 column decoder in the VMID domain (L domain, 0..VMID).
-* Inputs: VMID-level true/complement column bits and EN. Outputs K0..K7
-* high-active, one-hot while EN is high, all low while EN is low;
-* K[i] is selected by i = C0 + 2 C1 + 4 C2. Structure: predecode
-* PA[j] = C0 C1 EN (NAND3 + inverter, 4 lines); K[j + 4m] = PA[j] C2/C2B
-* (NAND2 + inverter). Four gate levels, static CMOS, no static current;
-* every stack node is tied to VSS while the device above it is off.
 .subckt af_coldec C0 C0B C1 C1B C2 C2B EN K0 K1 K2 K3 K4 K5 K6 K7 VMID VSS
+* every stack node is tied to VSS while the device above it is off
 * --- predecode PA0 = C0B C1B EN
 * NAND3 pull-up; 1u PMOS, 1.5u series NMOS (3-stack) into one inverter
 XMPA0a PAN0 C0B VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -1,12 +1,3 @@
-* af_colmux: 16:1 read mux and latch for one column (L domain, 0..VMID).
-* D0..D15: sense outputs of the 16 rows (VMID level; unselected rows sit at
-* VMID). R0..R15: row selects, one-hot, high-active (from af_rowdec). LAT:
-* latch transparent while high, holds when it falls (from af_rdctl).
-* Q: VMID-level data (= D of the selected row while LAT is high); QB = not Q.
-* Path D -> Q: AOI (four rows per gate, M[g] = not OR(R D)), NAND4
-* (Z = OR over the groups = D of the selected row), clocked inverter, output
-* inverter: four levels. The latch is a clocked inverter in and a clocked
-* keeper back. Static CMOS: no static current.
 .subckt af_colmux D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 LAT Q QB VMID VSS
 * --- group 0: M0 = not (R0 D0 + ... + R3 D3)
 * AOI pull-up: four parallel pairs in series; 4u each (3u gave 0.99 ns D to Q at ss_cold)

@@ -1,17 +1,7 @@
-* af_inshift: 1.2 V logic IN to VMID-level OUT (same sense) and OUTB.
-* L domain (0..VMID). Cross-coupled differential shifter, source-driven: the
-* two pull-down NMOS have their gates on VDD and their sources driven by IB
-* (not IN) and IBB (= IN), two hv inverters on VDD. A pull-down is on while
-* its source is low and turns itself off as the source rises to VDD, so its
-* node XB/X is never pulled below ground by the input edge (a gate-driven
-* pull-down pushed XB to -0.14 V through its Cgd: 3.74 V against the VMID
-* n-well at vread 3.6). The cross-coupled PMOS loads are long and narrow so
-* that the 1.08 V-driven pull-down wins at sf_cold (slow NMOS at VDD 1.08,
-* fast PMOS at VMID 3.6). No static current once settled: the off pull-down
-* has Vgs = 0 (gate VDD, source VDD).
-* Ports: IN (1.2 V logic), OUT (VMID level, = IN), OUTB (VMID level, = not IN),
-* VDD (1.2 V), VMID (L-domain rail), VSS (ground and substrate).
 .subckt af_inshift IN OUT OUTB VDD VMID VSS
+* Drive the pull-downs at their sources, gates on VDD: a gate-driven pull-down pushed
+* XB to -0.14 V through its Cgd, 3.74 V against the VMID n-well at a 3.6 V read supply.
+* Long, narrow cross-coupled loads, so that the 1.08 V-driven pull-down wins at sf_cold.
 * MP0/MN0: IB = not IN on VDD, n-well on VDD; an hv PMOS at |Vgs| 1.08 V is weak (the IB rise set the ss_cold delay with 3u), 8u
 XMP0 IB IN VDD VDD sg13_hv_pmos w=8u l=0.4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * MN0: sinks the XB pull-down current through MC1; 6u in series with MC1 (about 130 uA at ss_cold) beats the 0.4u/0.9u load PMOS by > 3x at sf_cold

@@ -1,11 +1,5 @@
-* af_outshift: VMID-level IN to a 1.2 V OUT (same sense) for one kit stdcell
-* input plus wire. L domain in, VDD domain out. The VMID-level IN and its
-* inverse INB drive the gates of an all-NMOS output stage on VDD: the pull-up
-* NMOS has Vgs = VMID - VDD >= 1.6 V at OUT = VDD, so OUT reaches VDD fully
-* and both stages are strong (gate drive 2.7..3.6 V). No static current:
-* IN and INB are complementary. The largest terminal difference is VMID.
-* Ports: IN (VMID level), OUT (1.2 V logic, = IN), VMID, VDD (1.2 V), VSS.
 .subckt af_outshift IN OUT VMID VDD VSS
+* all-NMOS output stage on VDD: the pull-up has Vgs = VMID - VDD >= 1.6 V at OUT = VDD
 * MP1/MN1: INB = not IN on VMID, n-well on VMID; drives only the 2u pull-down gate
 XMP1 INB IN VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * MN1: INB pull-down, gate at VMID

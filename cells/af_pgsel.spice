@@ -1,13 +1,5 @@
-* af_pgsel: program select of a row or a column, VMID domain.
-*  ON  = SEL & PGM   (this row or column is selected in program)
-*  OFF = !SEL & PGM  (program mode, not selected)
-*  ONB = !(SEL & PGM)
-* ON and OFF drive the two input pull-downs of the level shifter (af_vppshift): both
-* are low in read, so neither of its stacks conducts while PGM is low (no read current,
-* no standby leakage from the shifters); ONB gates the sense's program hold (af_sense).
-* Minimum-size hv devices: each output drives a few femtofarads.
-* Junction areas: ad = as = W*0.34u, pd = ps = 2*(W+0.34u).
 .subckt af_pgsel SEL PGM ON OFF ONB VMID VSS
+* ON and OFF are both low in read, so that no shifter stack conducts then
 * ONB = NAND(SEL, PGM), ON = !ONB
 XMP1 ONB SEL VMID VMID sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMP2 ONB PGM VMID VMID sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

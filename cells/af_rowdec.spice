@@ -1,13 +1,5 @@
-* af_rowdec: 4-to-16 row decoder in the VMID domain (L domain, 0..VMID).
-* Inputs are VMID-level true/complement address bits (from af_inshift) and
-* EN (VMID level). Outputs R0..R15 are high-active, one-hot while EN is high,
-* all low while EN is low; R[i] is selected by i = A0 + 2 A1 + 4 A2 + 8 A3.
-* Structure: predecode PA[j] = A0 A1 EN (NAND3 + inverter, 4 lines) and
-* PB[k] = A2 A3 (NAND2 + inverter, 4 lines); R[j + 4k] = PA[j] PB[k]
-* (NAND2 + inverter driving one af_rowdrv, about 30 fF). Four gate levels.
-* Static CMOS: no static current. Every stack node has a small NMOS tie to
-* VSS, on while the device above it is off, so no stack node floats below 0.
 .subckt af_rowdec A0 A0B A1 A1B A2 A2B A3 A3B EN R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 VMID VSS
+* every stack node is tied to VSS while the device above it is off
 * --- predecode PA0 = A0B A1B EN
 * NAND3 pull-up; 1u PMOS, 1.5u series NMOS (3-stack) roughly balance the edges into one inverter
 XMPA0a PAN0 A0B VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u

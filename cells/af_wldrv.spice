@@ -1,10 +1,5 @@
-* af_wldrv: H-domain drivers of one row, from the row's shifter (ON = VPP when the row
-* is selected in program, VMID otherwise).
-*  WL: selected -> VGL (the mirror gate, through the pass device MWN), else VPP (MWP).
-*  SELH (keeper gate): selected -> VMID (keepers off), else VPP (keepers hold X at VMID).
-* Both change only while VPP = VMID; in read (VPP = VMID) WL is not used.
-* Junction areas: ad = as = W*0.34u, pd = ps = 2*(W+0.34u).
 .subckt af_wldrv ON WL SELH VGL VPP VMID VSS
+* change state only while VPP = VMID
 * MWP: pull-up to VPP of 8 MP1a gates (about 1 pF): slow is fine, it moves with the VPP ramp
 XMWP WL ON VPP VPP sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * MWN: isolated NMOS (well VMID) passing VGL to the selected word line; no DC current flows

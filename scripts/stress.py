@@ -423,13 +423,16 @@ def read_raw(path):
 class Waves:
     """Node voltages over the window, one row per node, '0' is 0 V."""
 
-    def __init__(self, raw_path, nodes, window):
+    def __init__(self, raw_path, nodes, windows):
         time, columns, data = read_raw(raw_path)
         keep = np.ones(time.shape, dtype=bool)
-        if window is not None:
-            keep = (time >= window[0]) & (time <= window[1])
+        if windows:
+            keep = np.zeros(time.shape, dtype=bool)
+            for t0, t1 in windows:
+                keep |= (time >= t0) & (time <= t1)
         if not keep.any():
-            raise StressError(f"no time point in the window {window[0]}..{window[1]} s")
+            spans = ", ".join(f"{t0}..{t1}" for t0, t1 in windows)
+            raise StressError(f"no time point in the window {spans} s")
         missing = sorted(n for n in nodes if n != "0" and n not in columns)
         if missing:
             more = f" and {len(missing) - 10} more" if len(missing) > 10 else ""
@@ -624,8 +627,9 @@ def run(args):
             raise StressError(f"unknown figure {f} (one of {', '.join(FIGURES)})")
     if "unsel_ox_max_v" in figures and not args.selected:
         raise StressError("unsel_ox_max_v needs --selected")
-    if args.window is not None and args.window[0] > args.window[1]:
-        raise StressError("--window T0 T1 needs T0 <= T1")
+    for t0, t1 in args.window or []:
+        if not t0 <= t1:
+            raise StressError("--window T0 T1 needs T0 <= T1")
     if not args.breakdown_settle >= 0:
         raise StressError("--breakdown-settle needs a time of 0 s or more")
 
@@ -696,8 +700,8 @@ def main(argv=None):
                          "xmacro.xarr.xr5.xb5")
     ap.add_argument("--intact-all", action="store_true",
                     help="treat every antifuse as intact (benches with no filament)")
-    ap.add_argument("--window", nargs=2, type=float, metavar=("T0", "T1"),
-                    help="judge only T0 <= t <= T1 (s)")
+    ap.add_argument("--window", nargs=2, type=float, metavar=("T0", "T1"), action="append",
+                    help="judge only T0 <= t <= T1 (s); repeat for a union of windows")
     ap.add_argument("--breakdown-settle", type=float, default=0.0, metavar="S",
                     help="fwd_max_v leaves out the S seconds after each filament's "
                          "breakdown and prints their own worst as fwd_bd_max_v")

@@ -162,6 +162,23 @@ def test_window_restricts_time(tmp_path):
     assert abs(val - 1.0) < 1e-6 and abs(t - 2e-9) < 1e-15
     fails(run("--figure", "hv_max_v", "--netlist", case("bulk.sp"), "--raw", str(raw),
               "--window", "5e-9", "6e-9"), "window")
+    fails(run("--figure", "hv_max_v", "--netlist", case("bulk.sp"), "--raw", str(raw),
+              "--window", "2e-9", "1e-9"), "T0 <= T1")
+
+
+@pytest.mark.parametrize("first, second, expect, when", [
+    (("0", "0.5e-9"), ("1.5e-9", "3e-9"), 4.1, 0.0),
+    (("1.5e-9", "3e-9"), ("0", "0.5e-9"), 4.1, 0.0),
+    (("0.5e-9", "1.5e-9"), ("1.9e-9", "3e-9"), 1.0, 2e-9)])
+def test_windows_make_a_union(tmp_path, first, second, expect, when):
+    # well to drain 4.1 V at 0 ns, 0.5 V at 1 ns, 1.0 V at 2 ns
+    raw = write_raw(tmp_path / "u.raw", [0, 1e-9, 2e-9],
+                    {"v(well)": [6.6, 3.0, 3.0], "v(d)": [2.5, 2.5, 2.0],
+                     "v(s)": 3.0, "v(g)": 3.0})
+    val, dev, pair, t = figure(run("--figure", "hv_max_v", "--netlist", case("bulk.sp"),
+                                   "--raw", str(raw), "--window", *first, "--window", *second),
+                               "hv_max_v")
+    assert abs(val - expect) < 1e-6 and abs(t - when) < 1e-15
 
 
 # ------------------------------------------------------------ hierarchy
