@@ -12,9 +12,10 @@ XMP1a X WL BL VPP sg13_hv_pmos w=12u l=0.6u ng=1 ad=4.08p as=4.08p pd=24.68u ps=
 * far below VPP after breakdown). Twice MP1a's width: 1 mA at Vsg near 1.7 V leaves
 * MP1a saturated and keeps X - F under 3.6 V once F has collapsed.
 XMP1b F VMID X X sg13_hv_pmos w=24u l=0.45u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
-* DW1b: MP1b's own n-well (26 x 3.2 um, 1 um beyond the device) to the substrate, as the kit's
-* nBuLay-to-substrate diode (ddnwpsub): the kit has no plain n-well diode model
-XDW1b X VSS ddnwpsub w=26u l=3.2u
+* DW1b: MP1b's own n-well (26 x 3.2 um, 1 um beyond the device) to the substrate. The kit has no
+* plain n-well diode model: an isolbox with its p-well on the well itself leaves only its
+* nBuLay-to-substrate diode (ddnwpsub), the nearest model
+XDW1b X X VSS isolbox w=26u l=3.2u
 * MK: keeper, isolated NMOS (well at VMID): holds X at VMID while the row is not selected
 * (SELH = VPP). Only leakage flows through it: minimum width, long for low leakage.
 XMK X SELH VMID VMID sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -31,10 +31,11 @@ XMG2N G2 INB VRB VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u p
 * stacked PMOS; narrow and long: on the off side (gate VMID, source VPP) they set the static current
 XMPC1 E1 G1 OUTB OUTB sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMPC2 E2 G2 OUT OUT sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* own n-wells of MPC1 and MPC2 (2.3 x 6.7 um, 1 um beyond each device) to the substrate, as the
-* kit's nBuLay-to-substrate diode (ddnwpsub): the kit has no plain n-well diode model
-XDWC1 OUTB VSS ddnwpsub w=2.3u l=6.7u
-XDWC2 OUT VSS ddnwpsub w=2.3u l=6.7u
+* own n-wells of MPC1 and MPC2 (2.3 x 6.7 um, 1 um beyond each device) to the substrate. The kit
+* has no plain n-well diode model: an isolbox with its p-well on the well itself leaves only its
+* nBuLay-to-substrate diode (ddnwpsub), the nearest model
+XDWC1 OUTB OUTB VSS isolbox w=2.3u l=6.7u
+XDWC2 OUT OUT VSS isolbox w=2.3u l=6.7u
 * keepers of the inner nodes: on when the input is low; strong beside MPC so E stays at VMID
 XMKP1 VMID IN E1 VMID sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMKP2 VMID INB E2 VMID sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
