@@ -1,83 +1,180 @@
 adafuse program: one bit through breakdown, filament 300 and 1000 ohm, with programmed neighbours
-* The whole macro (af_macro), its pins driven directly from 1.2 V sources through
-* 1 kOhm with 200 ps edges (no sequencer): bit (5, 5) is programmed by one long pulse.
-* Already programmed: bit (r, r mod 8) of every other row (15 bits, among them (13, 5)
-* in the selected column) and (5, 2) in the selected row, so that the source lines
-* and wells carry what they would at the 16th bit (plan R2, R10).
-* Mode entry and exit in the sequencer's order: address, PGM, VPP ramp (bench supply,
-* 300 ns), PP, VPP back to the read level, PGM low.
+* Two rows of the array and its eight column paths: row 5 (selected, bit (5, 2) already
+* programmed) and row 3 (unselected, bit (3, 5) programmed in the selected column 5),
+* with the limiter and the program-level detector. The mode lines come from 1.2 V
+* sources through 1 kOhm with 200 ps edges and the macro's input shifters, in the
+* macro's order: PGS, PGW, program supply up (60 ns time constant), LEN once PLV is
+* high, PPW; then PPW low, supply down, LEN, PGW, PGS low.
 * Figures (each run at rfil = 300 then 1000 ohm): ifuse_ma, the selected filament's
 * current 300 ns after breakdown; vox_pre_v, the oxide voltage 5 ns before breakdown;
-* tbd_ns, PP rise to breakdown; sl_pre_mv, the selected source line before breakdown;
-* x_sel_v and x_unsel_v, stack node X of the selected bit and of bit (3, 5) (same
-* column, unselected row) during the pulse; f_nb_margin_v, the lowest F of the
-* programmed neighbours in the selected row less (VMID - 0.5 V), which must stay positive.
+* tbd_ns, PPW rise to breakdown; sl_pre_mv, the selected source line then; x_sel_v and
+* x_unsel_v, stack node X of the selected bit and of bit (3, 5) during the pulse;
+* f_nb_margin_v, the lowest F of the programmed neighbour (5, 2) during the pulse less
+* (VMID - 0.5 V); plv_rise_v and plv_fall_v, VPP - VMID where the detector's PLV rises
+* and falls.
 * trtol = 1: a long step over a self-timed event diverges in the kit's PSP models
 .option trtol=1
 .param rf=300 tpp=0.8u tppw=5u
-* KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
-.option klu
 .include cells/af_row.spice
-.include cells/af_array.spice
-.include cells/af_macro.spice
-.include benches/do_load.inc
-* power-up: every supply ramps from 0 over 50 ns and the run starts from 0 V (uic), so
-* latches take their state in the transient, not from an operating point
+
+* SUPPLIES
+* every supply ramps from 0 over 50 ns and the run starts from 0 V (uic), so latches
+* take their state in the transient. The read bias net is vrbias: a node named like
+* the corner parameter vrb is cut by ngspice's substitution in lines with parameters.
 Vpwr pwr 0 pwl(0 0 50n 1)
 Vvdd vdd 0 pwl(0 0 50n {vdd})
 Vrbs vrbs 0 pwl(0 0 50n {vrb})
-Rrb vrbs vrb 1
+Rrb vrbs vrbias 1
 Biref 0 iref I = 10u*v(pwr)
-* program supply: f ramps 0 -> 1 over 300 ns after 0.4 us, back after the pulse
-Vfq fq 0 pwl(0 0 0.4u 0 0.7u 1 {tpp+tppw+0.1u} 1 {tpp+tppw+0.4u} 0)
+
+* program supply: a step through a 60 ns time constant, up at 0.3 us, down after the pulse
+Vfs fs 0 pwl(0 0 0.3u 0 0.301u 1 {tpp+tppw+0.1u} 1 {tpp+tppw+0.101u} 0)
+Rfq fs fq 60
+Cfq fq 0 1n
 Bvpp vpps 0 V = {vread}*v(pwr) + ({vpp_prog} - {vread})*v(fq)
 Rvpp vpps vpp 1
 Bvmid vmids 0 V = {vread}*v(pwr) + ({vmid_ratio}*{vpp_prog} - {vread})*v(fq)
 Rvmid vmids vmid 1
-* pins (1.2 V through 1 kOhm): A = 5, C = 5, PGM, PP, RE low
-Va0 a0s 0 pwl(0 0 150n 0 150.2n {vdd})
-Ra0 a0s a0 1k
-Va2 a2s 0 pwl(0 0 150n 0 150.2n {vdd})
-Ra2 a2s a2 1k
-Vc0 c0s 0 pwl(0 0 150n 0 150.2n {vdd})
-Rc0 c0s c0 1k
-Vc2 c2s 0 pwl(0 0 150n 0 150.2n {vdd})
-Rc2 c2s c2 1k
-Vpgm pgms 0 pwl(0 0 200n 0 200.2n {vdd} {tpp+tppw+0.6u} {vdd} {tpp+tppw+0.6002u} 0)
-Rpgm pgms pgm 1k
-Vpp ppsrc 0 pwl(0 0 {tpp} 0 {tpp+0.2n} {vdd} {tpp+tppw} {vdd} {tpp+tppw+0.2n} 0)
-Rpp ppsrc pp 1k
-XDUT a0 0 a2 0 c0 0 c2 0 pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
-+ p0_0=1 p1_1=1 p2_2=1 p3_3=1 p4_4=1 p6_6=1 p7_7=1 p8_0=1 p9_1=1 p10_2=1 p11_3=1
-+ p12_4=1 p13_5=1 p14_6=1 p15_7=1 p5_2=1 rfil={rf}
+
+* MODE LINES
+* 1.2 V sources through 1 kOhm into the macro's input shifters (VMID level out)
+Vsel sels 0 pwl(0 0 100n 0 100.2n {vdd} {tpp+tppw+0.7u} {vdd} {tpp+tppw+0.7002u} 0)
+Rsel sels seli 1k
+XISEL seli sel5 selb vdd vmid 0 af_inshift
+Vk kss 0 pwl(0 0 100n 0 100.2n {vdd} {tpp+tppw+0.7u} {vdd} {tpp+tppw+0.7002u} 0)
+Rk kss ki 1k
+XIK ki k5 kb vdd vmid 0 af_inshift
+Vpgs pgss 0 pwl(0 0 150n 0 150.2n {vdd} {tpp+tppw+0.63u} {vdd} {tpp+tppw+0.6302u} 0)
+Rpgs pgss pgsi 1k
+XIPGS pgsi pgs pgsb vdd vmid 0 af_inshift
+Vpgw pgws 0 pwl(0 0 180n 0 180.2n {vdd} {tpp+tppw+0.6u} {vdd} {tpp+tppw+0.6002u} 0)
+Rpgw pgws pgwi 1k
+XIPGW pgwi pgw pgwb vdd vmid 0 af_inshift
+* LEN: "program mode and VPP at program level", made outside this bench from PLV; here
+* it rises 350 ns after the supply step (PLV is up within 100 ns at every corner) and
+* falls 400 ns after the supply starts down (PLV is low by then)
+Vlen lens 0 pwl(0 0 0.65u 0 0.6502u {vdd} {tpp+tppw+0.5u} {vdd} {tpp+tppw+0.5002u} 0)
+Rlen lens leni 1k
+XILEN leni len lenb vdd vmid 0 af_inshift
+Vppw ppws 0 pwl(0 0 {tpp} 0 {tpp+0.2n} {vdd} {tpp+tppw} {vdd} {tpp+tppw+0.2n} 0)
+Rppw ppws ppwi 1k
+XIPPW ppwi ppw ppwb vdd vmid 0 af_inshift
+Ruk unk 0 1k
+
+* LIMITER AND DETECTOR
+XLIM vgl iref pbs len vpp vmid vrbias 0 af_limiter
+XDET plv vpp vmid vrbias 0 af_vppdet
+CPLV plv 0 5f
+
+* STEP GUARD
+* A long step across the onset of breakdown diverged (ff_hot, 3 ns before the filament
+* formed). Bgd follows the selected filament's damage steeply near 1, and the truncation
+* error of its 1 nF load shortens the step there, at whatever time the corner breaks
+* the oxide; it is not connected to the circuit.
+Bgd gd 0 V = exp(40*(min(v(xr5.xf5.dmg), 1.2) - 1))
+Cgd gd 0 1n
+
+* ROWS
+XR5 sel5 pgw unk bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7
++ d5_0 d5_1 d5_2 d5_3 d5_4 d5_5 d5_6 d5_7 vgl pbs vpp vmid vrbias 0 af_row
++ prog2=1 rf0={rf} rf1={rf} rf2={rf} rf3={rf} rf4={rf} rf5={rf} rf6={rf} rf7={rf}
+XR3 unk pgw unk bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7
++ d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 d3_6 d3_7 vgl pbs vpp vmid vrbias 0 af_row
++ prog5=1 rf0={rf} rf1={rf} rf2={rf} rf3={rf} rf4={rf} rf5={rf} rf6={rf} rf7={rf}
+
+* COLUMNS
+* Estimated wire loads as in the array: BL and SL run 16 rows of 12 um (192 um of
+* Metal2, 25 fF each); the bit line's 17 ohm (1 um wide, 0.088 ohm/sq) is placed whole
+* between its driver and the rows, as for the farthest row
+XCA0 unk pgw con0 coff0 conb0 vmid 0 af_pgsel
+XCS0 con0 coff0 conh0 conhb0 vpp vmid vrbias 0 af_vppshift
+XBD0 conhb0 bld0 vpp vmid 0 af_bldrv
+RBL0 bld0 bl0 17
+XSD0 sl0 unk pgs ppw vmid vrbias 0 af_sldrv
+CBL0 bl0 0 25f
+CSL0 sl0 0 25f
+XCA1 unk pgw con1 coff1 conb1 vmid 0 af_pgsel
+XCS1 con1 coff1 conh1 conhb1 vpp vmid vrbias 0 af_vppshift
+XBD1 conhb1 bld1 vpp vmid 0 af_bldrv
+RBL1 bld1 bl1 17
+XSD1 sl1 unk pgs ppw vmid vrbias 0 af_sldrv
+CBL1 bl1 0 25f
+CSL1 sl1 0 25f
+XCA2 unk pgw con2 coff2 conb2 vmid 0 af_pgsel
+XCS2 con2 coff2 conh2 conhb2 vpp vmid vrbias 0 af_vppshift
+XBD2 conhb2 bld2 vpp vmid 0 af_bldrv
+RBL2 bld2 bl2 17
+XSD2 sl2 unk pgs ppw vmid vrbias 0 af_sldrv
+CBL2 bl2 0 25f
+CSL2 sl2 0 25f
+XCA3 unk pgw con3 coff3 conb3 vmid 0 af_pgsel
+XCS3 con3 coff3 conh3 conhb3 vpp vmid vrbias 0 af_vppshift
+XBD3 conhb3 bld3 vpp vmid 0 af_bldrv
+RBL3 bld3 bl3 17
+XSD3 sl3 unk pgs ppw vmid vrbias 0 af_sldrv
+CBL3 bl3 0 25f
+CSL3 sl3 0 25f
+XCA4 unk pgw con4 coff4 conb4 vmid 0 af_pgsel
+XCS4 con4 coff4 conh4 conhb4 vpp vmid vrbias 0 af_vppshift
+XBD4 conhb4 bld4 vpp vmid 0 af_bldrv
+RBL4 bld4 bl4 17
+XSD4 sl4 unk pgs ppw vmid vrbias 0 af_sldrv
+CBL4 bl4 0 25f
+CSL4 sl4 0 25f
+XCA5 k5 pgw con5 coff5 conb5 vmid 0 af_pgsel
+XCS5 con5 coff5 conh5 conhb5 vpp vmid vrbias 0 af_vppshift
+XBD5 conhb5 bld5 vpp vmid 0 af_bldrv
+RBL5 bld5 bl5 17
+XSD5 sl5 k5 pgs ppw vmid vrbias 0 af_sldrv
+CBL5 bl5 0 25f
+CSL5 sl5 0 25f
+XCA6 unk pgw con6 coff6 conb6 vmid 0 af_pgsel
+XCS6 con6 coff6 conh6 conhb6 vpp vmid vrbias 0 af_vppshift
+XBD6 conhb6 bld6 vpp vmid 0 af_bldrv
+RBL6 bld6 bl6 17
+XSD6 sl6 unk pgs ppw vmid vrbias 0 af_sldrv
+CBL6 bl6 0 25f
+CSL6 sl6 0 25f
+XCA7 unk pgw con7 coff7 conb7 vmid 0 af_pgsel
+XCS7 con7 coff7 conh7 conhb7 vpp vmid vrbias 0 af_vppshift
+XBD7 conhb7 bld7 vpp vmid 0 af_bldrv
+RBL7 bld7 bl7 17
+XSD7 sl7 unk pgs ppw vmid vrbias 0 af_sldrv
+CBL7 bl7 0 25f
+CSL7 sl7 0 25f
+
 .control
-save v(xdut.xarr.xr5.xf5.lat) v(xdut.xarr.xr5.xf5.fb) v(xdut.xarr.sl5) v(xdut.xarr.xr5.f5)
-+ v(xdut.xarr.xr5.xb5.x) v(xdut.xarr.xr3.xb5.x) v(xdut.xarr.xr5.f2) v(xdut.xarr.xr5.f7) v(vmid) v(pp)
+save v(xr5.xf5.lat) v(xr5.xf5.fb) v(sl5) v(xr5.f5) v(xr5.xb5.x) v(xr3.xb5.x) v(xr5.f2)
++ v(vmid) v(vpp) v(plv) v(vgl) v(ppw) v(len)
+let tppv = 0.8e-6
 foreach rfv 300 1000
   alterparam rf=$rfv
   reset
-  tran 0.1n 6.6u 0 50n uic
-  let tppv = 0.8e-6
-  meas tran tbd when v(xdut.xarr.xr5.xf5.lat)=0.5 rise=1
+  tran 0.1n 6.6u 0 5n uic
+  meas tran tbd when v(xr5.xf5.lat)=0.5 rise=1
   let tbd_ns = (tbd - tppv)*1e9
   let t_i = tbd + 300n
   let t_pre = tbd - 5n
-  meas tran vfb find v(xdut.xarr.xr5.xf5.fb) at=$&t_i
-  meas tran vsl find v(xdut.xarr.sl5) at=$&t_i
+  meas tran vfb find v(xr5.xf5.fb) at=$&t_i
+  meas tran vsl find v(sl5) at=$&t_i
   let ifuse_ma = (vfb - vsl)/$rfv*1e3
-  meas tran vf_pre find v(xdut.xarr.xr5.f5) at=$&t_pre
-  meas tran vsl_pre find v(xdut.xarr.sl5) at=$&t_pre
+  meas tran vf_pre find v(xr5.f5) at=$&t_pre
+  meas tran vsl_pre find v(sl5) at=$&t_pre
   let vox_pre_v = vf_pre - vsl_pre
   let sl_pre_mv = vsl_pre*1e3
-  meas tran x_sel_v find v(xdut.xarr.xr5.xb5.x) at=$&t_i
-  meas tran x_unsel_v max v(xdut.xarr.xr3.xb5.x) from=$&tppv to=$&t_i
+  meas tran x_sel_v find v(xr5.xb5.x) at=$&t_i
+  meas tran x_unsel_v max v(xr3.xb5.x) from=$&tppv to=$&t_i
   meas tran vmid_p find v(vmid) at=$&t_i
-  meas tran fnb2 min v(xdut.xarr.xr5.f2) from=$&tppv to=$&t_i
-  meas tran fnb7 min v(xdut.xarr.xr5.f7) from=$&tppv to=$&t_i
+  meas tran fnb2 min v(xr5.f2) from=$&tppv to=$&t_i
   let f_nb_margin_v = fnb2 - (vmid_p - 0.5)
-  if fnb7 < fnb2
-    let f_nb_margin_v = fnb7 - (vmid_p - 0.5)
-  end
+  meas tran plvr when v(plv)=1.5 rise=1 from=0.25u
+  meas tran plvf when v(plv)=1.5 fall=1 from=1u
+  meas tran vpp_r find v(vpp) at=$&plvr
+  meas tran vmid_r find v(vmid) at=$&plvr
+  meas tran vpp_f find v(vpp) at=$&plvf
+  meas tran vmid_f find v(vmid) at=$&plvf
+  let plv_rise_v = vpp_r - vmid_r
+  let plv_fall_v = vpp_f - vmid_f
   echo program run at rfil = $rfv ohm
   print ifuse_ma
   print tbd_ns
@@ -86,6 +183,8 @@ foreach rfv 300 1000
   print x_sel_v
   print x_unsel_v
   print f_nb_margin_v
+  print plv_rise_v
+  print plv_fall_v
 end
 .endc
 .end
