@@ -1,12 +1,4 @@
 adafuse read1: a row of eight programmed bits, filaments from 300 ohm up to rfil_read
-* One af_row with its eight senses, read through the read-window timer af_rdctl and
-* loaded by the eight column multiplexers (af_colmux, the next stage), whose latches
-* drive the output level shifters (af_outshift) to the DO pins, each loaded by one kit
-* stdcell input on the corner's 1.2 V supply (vdd). Read level:
-* VPP = VMID = vread, VRB = vrb, IREF 10 uA. Inputs come from sources at VMID level
-* through 1 kOhm with 200 ps edges. Bit C has filament rfC, geometric from 300 ohm to
-* rfil_read (bit 7). Figures: errors (DO pins not at 1, read 2 ns after the window ends) and
-* s_worst_v (the highest sense node among the bits when the latch closes).
 * trtol = 1: a long step over a self-timed event diverges in the kit's PSP models
 .option trtol=1
 .param rfil_read=20000
@@ -28,14 +20,15 @@ Vsel seld 0 pwl(0 0 50n {vread})
 Rsel seld sel 1k
 Vre red 0 pulse(0 {vread} 205n 200p 200p 60n 400n)
 Rre red re 1k
-XRC re sen lat vmid 0 af_rdctl
+XRC re sen lat pbs vrb iref vmid 0 af_rdctl
 XL vgl iref pbs pgm vpp vmid vrb 0 af_limiter
 XROW sel pgm sen bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7
 + d0 d1 d2 d3 d4 d5 d6 d7 vgl pbs vpp vmid vrb 0 af_row
 + prog0=1 prog1=1 prog2=1 prog3=1 prog4=1 prog5=1 prog6=1 prog7=1
 + rf0=300 rf1={300*pow(rfil_read/300,1/7)} rf2={300*pow(rfil_read/300,2/7)} rf3={300*pow(rfil_read/300,3/7)}
 + rf4={300*pow(rfil_read/300,4/7)} rf5={300*pow(rfil_read/300,5/7)} rf6={300*pow(rfil_read/300,6/7)} rf7={rfil_read}
-* column drivers in read: SL tied low by af_sldrv, BL held by af_bldrv (H domain collapsed)
+* COLUMNS
+* SL tied low by af_sldrv; BL from the column path as in the array (select, shifter, driver) and its wire
 XSD0 sl0 k pgm pp vmid vrb 0 af_sldrv
 XSD1 sl1 k pgm pp vmid vrb 0 af_sldrv
 XSD2 sl2 k pgm pp vmid vrb 0 af_sldrv
@@ -44,14 +37,46 @@ XSD4 sl4 k pgm pp vmid vrb 0 af_sldrv
 XSD5 sl5 k pgm pp vmid vrb 0 af_sldrv
 XSD6 sl6 k pgm pp vmid vrb 0 af_sldrv
 XSD7 sl7 k pgm pp vmid vrb 0 af_sldrv
-XBD0 vpp bl0 vpp vmid 0 af_bldrv
-XBD1 vpp bl1 vpp vmid 0 af_bldrv
-XBD2 vpp bl2 vpp vmid 0 af_bldrv
-XBD3 vpp bl3 vpp vmid 0 af_bldrv
-XBD4 vpp bl4 vpp vmid 0 af_bldrv
-XBD5 vpp bl5 vpp vmid 0 af_bldrv
-XBD6 vpp bl6 vpp vmid 0 af_bldrv
-XBD7 vpp bl7 vpp vmid 0 af_bldrv
+XCA0 k pgm con0 coff0 conb0 vmid 0 af_pgsel
+XCS0 con0 coff0 conh0 conhb0 vpp vmid vrb 0 af_vppshift
+XBD0 conhb0 bl0 vpp vmid 0 af_bldrv
+CBL0 bl0 0 25f
+CSL0 sl0 0 25f
+XCA1 k pgm con1 coff1 conb1 vmid 0 af_pgsel
+XCS1 con1 coff1 conh1 conhb1 vpp vmid vrb 0 af_vppshift
+XBD1 conhb1 bl1 vpp vmid 0 af_bldrv
+CBL1 bl1 0 25f
+CSL1 sl1 0 25f
+XCA2 k pgm con2 coff2 conb2 vmid 0 af_pgsel
+XCS2 con2 coff2 conh2 conhb2 vpp vmid vrb 0 af_vppshift
+XBD2 conhb2 bl2 vpp vmid 0 af_bldrv
+CBL2 bl2 0 25f
+CSL2 sl2 0 25f
+XCA3 k pgm con3 coff3 conb3 vmid 0 af_pgsel
+XCS3 con3 coff3 conh3 conhb3 vpp vmid vrb 0 af_vppshift
+XBD3 conhb3 bl3 vpp vmid 0 af_bldrv
+CBL3 bl3 0 25f
+CSL3 sl3 0 25f
+XCA4 k pgm con4 coff4 conb4 vmid 0 af_pgsel
+XCS4 con4 coff4 conh4 conhb4 vpp vmid vrb 0 af_vppshift
+XBD4 conhb4 bl4 vpp vmid 0 af_bldrv
+CBL4 bl4 0 25f
+CSL4 sl4 0 25f
+XCA5 k pgm con5 coff5 conb5 vmid 0 af_pgsel
+XCS5 con5 coff5 conh5 conhb5 vpp vmid vrb 0 af_vppshift
+XBD5 conhb5 bl5 vpp vmid 0 af_bldrv
+CBL5 bl5 0 25f
+CSL5 sl5 0 25f
+XCA6 k pgm con6 coff6 conb6 vmid 0 af_pgsel
+XCS6 con6 coff6 conh6 conhb6 vpp vmid vrb 0 af_vppshift
+XBD6 conhb6 bl6 vpp vmid 0 af_bldrv
+CBL6 bl6 0 25f
+CSL6 sl6 0 25f
+XCA7 k pgm con7 coff7 conb7 vmid 0 af_pgsel
+XCS7 con7 coff7 conh7 conhb7 vpp vmid vrb 0 af_vppshift
+XBD7 conhb7 bl7 vpp vmid 0 af_bldrv
+CBL7 bl7 0 25f
+CSL7 sl7 0 25f
 * next stage: one column multiplexer a column, this row as its row 0, the other inputs parked high
 XM0 d0 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q0 qb0 vmid 0 af_colmux
 XM1 d1 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid sel 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lat q1 qb1 vmid 0 af_colmux
@@ -71,9 +96,16 @@ XO5 q5 do5 vmid vdd 0 af_outshift
 XO6 q6 do6 vmid vdd 0 af_outshift
 XO7 q7 do7 vmid vdd 0 af_outshift
 .include benches/do_load.inc
+* TRIP
+* one sense inverter, disabled and not parked, its input ramped slowly before the read
+* (a DC sweep of the whole deck at zero supplies took minutes at -40 C)
+Vts ts 0 pwl(0 0 60n 0.3 200n 1.8)
+XTRIP ts tout vmid 0 vmid vmid vmid 0 af_sense
 .control
 tran 20p 280n 0 1n uic
 let vh = v(vmid)[length(time)-1]/2
+meas tran t_trip when v(tout)=$&vh fall=1 td=60n
+meas tran trip_v find v(ts) at=$&t_trip
 meas tran tlat when v(lat)=$&vh fall=1 td=200n
 let tq = tlat + 2n
 let vhd = v(vdd)[length(time)-1]/2
@@ -93,5 +125,8 @@ let window_ns = tlat*1e9 - 205
 print window_ns
 print errors
 print s_worst_v
+print trip_v
+let margin_v = trip_v - s_worst_v
+print margin_v
 .endc
 .end

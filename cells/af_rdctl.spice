@@ -1,98 +1,87 @@
-* af_rdctl: self-timed read window (L domain, 0..VMID).
-* RE: VMID-level read enable. SEN rises with RE (one NAND2 and one inverter)
-* and falls after a real delay: three slow stages, each an inverter whose
-* falling edge is set by a long-channel NMOS (W 0.5u L 4.0u, gate on VMID,
-* switched at its drain by a small NMOS on the stage input) discharging a kit
-* MIM capacitor (cap_cmim 7.6u x 7.6u, about 87 fF; 6.2u gave a 13.6 ns window at
-* sf and 125 C, too short for an intact bit to trip there), each followed by
-* a plain inverter that squares the edge. The rising edges of those nodes are
-* fast (wide PMOS), so when RE falls the chain resets within about 1 ns.
-* LAT (latch transparent while high) rises with SEN and falls two inverter
-* delays before SEN, so the data are latched before the sense window closes
-* and S is parked. RE low: SEN and LAT low. Static CMOS, no static current.
-* Ports: RE (in), SEN (out, to the 16 af_rowdrv, about 100 fF), LAT (out, to
-* the 8 af_colmux latches, about 100 fF), VMID, VSS.
-.subckt af_rdctl RE SEN LAT VMID VSS
-* --- slow stage 1: N1 falls slowly after its input rises, rises fast when it falls
-* fast reset of the timing node: 2u PMOS charges the MIM capacitor in about 0.3 ns
-XMPS1 N1 RE VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* timing device, gate on VMID: its long channel sets the discharge current of the MIM capacitor (a third of the window); its gate does not move, so its large gate area does not kick N{k} past the rails (with the gate on the input N1 overshot VMID by 0.14 V)
-XMNL1 T1 VMID VSS VSS sg13_hv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* switch above the timing device: small gate, low on-resistance against the long device; T{k} stays tied to VSS through the always-on timing device, so it cannot float
-XMNS1 N1 RE T1 VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* timing capacitor (kit MIM)
-XCS1 N1 VSS cap_cmim w=7.6u l=7.6u
-* squaring inverter after N1: small, input edge is slow
-XMPSQ1 N1B N1 VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* MNSQ1: pull-down of the same inverter
-XMNSQ1 N1B N1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* --- slow stage 2: N2 falls slowly after its input rises, rises fast when it falls
-* fast reset of the timing node: 2u PMOS charges the MIM capacitor in about 0.3 ns
-XMPS2 N2 N1B VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* timing device, gate on VMID: its long channel sets the discharge current of the MIM capacitor (a third of the window); its gate does not move, so its large gate area does not kick N{k} past the rails (with the gate on the input N1 overshot VMID by 0.14 V)
-XMNL2 T2 VMID VSS VSS sg13_hv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* switch above the timing device: small gate, low on-resistance against the long device; T{k} stays tied to VSS through the always-on timing device, so it cannot float
-XMNS2 N2 N1B T2 VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* timing capacitor (kit MIM)
-XCS2 N2 VSS cap_cmim w=7.6u l=7.6u
-* squaring inverter after N2: small, input edge is slow
-XMPSQ2 N2B N2 VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* MNSQ2: pull-down of the same inverter
-XMNSQ2 N2B N2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* --- slow stage 3: N3 falls slowly after its input rises, rises fast when it falls
-* fast reset of the timing node: 2u PMOS charges the MIM capacitor in about 0.3 ns
-XMPS3 N3 N2B VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* timing device, gate on VMID: its long channel sets the discharge current of the MIM capacitor (a third of the window); its gate does not move, so its large gate area does not kick N{k} past the rails (with the gate on the input N1 overshot VMID by 0.14 V)
-XMNL3 T3 VMID VSS VSS sg13_hv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* switch above the timing device: small gate, low on-resistance against the long device; T{k} stays tied to VSS through the always-on timing device, so it cannot float
-XMNS3 N3 N2B T3 VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* timing capacitor (kit MIM)
-XCS3 N3 VSS cap_cmim w=7.6u l=7.6u
-* squaring inverter after N3: small, input edge is slow
-XMPSQ3 N3B N3 VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* MNSQ3: pull-down of the same inverter
-XMNSQ3 N3B N3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* N3B = RE delayed by the window on its rising edge (DLY)
-* DLYB = not DLY, for the LAT gate
-XMPD1 DLYB N3B VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* MND1: pull-down of the same inverter
-XMND1 DLYB N3B VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* two more inverters: DLYB2 falls about 0.3 ns after DLYB, so SEN outlasts LAT
-XMPD2 DLY2 DLYB VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* MND2: pull-down of the same inverter
-XMND2 DLY2 DLYB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* second of the pair
-XMPD3 DLYB2 DLY2 VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* MND3: pull-down of the same inverter
-XMND3 DLYB2 DLY2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* --- LAT = RE and not DLY
-* NAND2 for LAT: 2u/2u into the 6u/3u output inverter
-XMPLa LATN DLYB VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* parallel pull-up 1
+.subckt af_rdctl RE SEN LAT PBS VRB IREF VMID VSS
+
+* DUMMY BIT
+* an intact bit with the row's devices on F and S; its sense ends the window, so it is made slower than any real bit
+* MI copy, gate VRB as GISO in read; bulk VSS as PWISO in read
+XMID FD VRB SD VSS sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* MP1b copy, its drain junction and overlap are most of the fuse node's load; source and well on VMID as X in read
+XMP1BD FD VMID VMID VMID sg13_hv_pmos w=24u l=0.45u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+* antifuse copy, intact; source and drain on VSS as SL in read
+XAFD VSS FD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* extra leakage from F, about 0.3 uA (W/L 0.03 of the IREF diode's 1), three times a leaky bit's
+XMLKD FD IREF VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* estimated wire loads of F and S, as in the row
+CFD FD 0 1f
+CSD SD 0 2f
+
+* DUMMY SENSE
+* enable copy
+XMPED NED DENB VMID VMID sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* pull-up 0.8 of a real sense's: L 5u against 4u, same bias PBS
+XMPSD SD PBS NED VMID sg13_hv_pmos w=0.5u l=5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* program hold copy, off (its drain loads S)
+XMPGD SD VMID VMID VMID sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* parking copy
+XMNPD SD DENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* sense inverter copy
+XMPID OUTD SD VMID VMID sg13_hv_pmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMNID OUTD SD VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* TRP = not OUTD; sized as a column multiplexer's data input, the load of a real sense output
+XMPTR TRP OUTD VMID VMID sg13_hv_pmos w=4u l=0.4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMNTR TRP OUTD VSS VSS sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* DUMMY ENABLE
+* three stages from SEN as in the row driver (OAI, EB, RDENB): DENB = not SEN
+XMPE1 ENA1 SEN VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNE1 ENA1 SEN VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPE2 ENA2 ENA1 VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNE2 ENA2 ENA1 VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* row driver's RDENB inverter
+XMPE3 DENB ENA2 VMID VMID sg13_hv_pmos w=6u l=0.4u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMNE3 DENB ENA2 VSS VSS sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* load of eight senses' enables and wire, about 50 fF
+XCEN DENB VSS cap_cmim w=5.8u l=5.8u
+
+* DONE LATCH
+* REB for the stack tie
+XMPRB REB RE VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNRB REB RE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* DONEB = not (RE (TRP + DONE)): OAI21, set by the dummy, held by DONE, cleared by RE low
+XMPDa DONEB RE VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPDb DONEB_p TRP VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPDc DONEB DONE DONEB_p VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* tie of DONEB_p to VMID while DONE is high (MPDc off), so it never floats
+XMTDp DONEB_p DONEB VMID VMID sg13_hv_pmos w=0.5u l=0.4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNDa DONEB RE DONEB_n VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNDb DONEB_n TRP VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNDc DONEB_n DONE VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* tie of DONEB_n to VSS while RE is low (MNDa off), so it never floats below 0
+XMTDn DONEB_n REB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPDI DONE DONEB VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNDI DONE DONEB VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* DONE2B = not DONE, one stage later than DONEB: SEN outlasts LAT
+XMPD2 DONE2B DONE VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMND2 DONE2B DONE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* LAT = RE and not DONE
+XMPLa LATN DONEB VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMPLb LATN RE VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* series pull-down 0
 XMNLa LATN_s0 RE VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* series pull-down 1
-XMNLb LATN DLYB LATN_s0 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* tie of stack node LATN_s0 to VSS while DLYB is low (gate = its complement): without it two series devices turning off together trapped their channel charge and left the node at -0.43 V (VMID + 0.43 across the top device)
-XMTLa LATN_s0 N3B VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* LAT driver: 6u/3u for about 100 fF (8 latches plus wire) in about 0.3 ns at ss_cold
+XMNLb LATN DONEB LATN_s0 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* tie of LATN_s0 to VSS while DONEB is low: two series devices turning off together trapped their channel charge at -0.43 V
+XMTLa LATN_s0 DONE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 6u/3u for about 100 fF (8 latches and wire) in about 0.3 ns at ss_cold
 XMPLO LAT LATN VMID VMID sg13_hv_pmos w=6u l=0.4u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* MNLO: pull-down of the same inverter
 XMNLO LAT LATN VSS VSS sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* --- SEN = RE and not DLY2
-* NAND2 for SEN: 2u/2u into the 6u/3u output inverter
-XMPSa SENN DLYB2 VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* parallel pull-up 1
+
+* SEN = RE and not DONE, two stages after LAT
+XMPSa SENN DONE2B VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMPSb SENN RE VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* series pull-down 0
 XMNSa SENN_s0 RE VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* series pull-down 1
-XMNSb SENN DLYB2 SENN_s0 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* tie of stack node SENN_s0 to VSS while DLYB2 is low (gate = its complement): without it two series devices turning off together trapped their channel charge and left the node at -0.43 V (VMID + 0.43 across the top device)
-XMTSa SENN_s0 DLY2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* SEN driver: 6u/3u for about 100 fF (16 af_rowdrv inputs plus wire)
+XMNSb SENN DONE2B SENN_s0 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* tie of SENN_s0 to VSS while DONE2B is low
+XMTSa SENN_s0 DONE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 6u/3u for about 100 fF (16 row drivers and wire)
 XMPSO SEN SENN VMID VMID sg13_hv_pmos w=6u l=0.4u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* MNSO: pull-down of the same inverter
 XMNSO SEN SENN VSS VSS sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 .ends af_rdctl

@@ -67,7 +67,7 @@ def macro():
         out.append(f"XI{n} {n} {n}_M {n}_MB VDD VMID VSS af_inshift")
     out.append(f"XRDEC A0_M A0_MB A1_M A1_MB A2_M A2_MB A3_M A3_MB VMID {rsel} VMID VSS af_rowdec")
     out.append(f"XCDEC C0_M C0_MB C1_M C1_MB C2_M C2_MB PGM_M {ksel} VMID VSS af_coldec")
-    out.append("XRCTL RE_M SEN LAT VMID VSS af_rdctl")
+    out.append("XRCTL RE_M SEN LAT PBS VRBIAS IREF VMID VSS af_rdctl")
     out.append("XLIM VGL IREF PBS PGM_M VPP VMID VRBIAS VSS af_limiter")
     out.append(f"XARR {rsel} {ksel} PGM_M PP_M SEN {d} VGL PBS VPP VMID VRBIAS VSS af_array")
     out.append("+ " + pass_params())

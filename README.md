@@ -40,11 +40,14 @@ bench model of oxide breakdown placed beside each bit.
 
 How the macro works, by mode:
 
-- Read (VPP = VMID = read supply): RE opens a self-timed sense window (af_rdctl,
-  10 to 18 ns by corner) on the addressed row; each sense pulls its node S up with
-  7 uA (mirrored from IREF) through the isolation device, whose gate at VRB clamps the
-  fuse node; a broken fuse holds S low (reads 1), an intact one lets S rise (reads 0).
-  The column multiplexer latches the data when the window closes; DO holds it.
+- Read (VPP = VMID = read supply): RE opens a sense window on the addressed row; each
+  sense pulls its node S up with 7 uA (mirrored from IREF) through the isolation
+  device, whose gate at VRB clamps the fuse node; a broken fuse holds S low (reads 1),
+  an intact one lets S rise (reads 0). af_rdctl closes the window when its replica, an
+  intact dummy bit with the row's fuse-node and sense-node devices and its own sense,
+  has tripped; the dummy is made slower than any real bit (0.8 of the pull-up, about
+  0.3 uA drawn from its fuse node), so the window is 16 to 20 ns by corner. The column
+  multiplexer latches the data as LAT falls, before SEN parks S; DO holds it.
 - Program: PGM high at the read level selects the row and column; the H domain takes
   its state while VPP = VMID; then the program supply ramps VPP to 6.6 V and VMID to
   3.3 V. The selected word line carries VGL, the gate voltage of the limiter's mirror,
