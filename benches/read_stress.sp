@@ -1,49 +1,60 @@
-adafuse read_stress: the macro reads every row back to back after program exit
-* The whole macro at the read level with the program pattern of the macro bench
-* (bit (r, r mod 8) programmed at 300 ohm, the rest intact), reading rows 0..15 back
-* to back: RE high 30 ns every 60 ns, the address changing while RE is low. Pins
-* from 1.2 V sources through 1 kOhm with 200 ps edges. Every node is written to
-* stress.raw; the post script prints intact_ox_max_v, the largest oxide voltage of
-* any intact antifuse, with the bit and time. The deck prints read_errors (bits read
-* wrong at each read's end), so that the oxide figure comes from a working read.
-* KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)
-* trtol = 1: a long step over a self-timed event diverges in the kit's PSP models
+adafuse read_stress: program mode entry and exit, then every row read back to back
 .option trtol=1
+* KLU: 1.7 times faster than the default solver on the whole macro
 .option klu
 .include cells/af_row.spice
 .include cells/af_array.spice
 .include cells/af_macro.spice
 .include benches/do_load.inc
-* power-up: every supply ramps from 0 over 50 ns and the run starts from 0 V (uic), so
-* latches take their state in the transient, not from an operating point
+
+* SUPPLIES
+* start from 0 V (uic): the power-up is judged too
 Vpwr pwr 0 pwl(0 0 50n 1)
 Vvdd vdd 0 pwl(0 0 50n {vdd})
 Vrbs vrbs 0 pwl(0 0 50n {vrb})
-Rrb vrbs vrb 1
-Vpp vpp 0 pwl(0 0 50n {vread})
-Vmid vmid 0 pwl(0 0 50n {vread})
+Rrb vrbs vrb 10
 Biref 0 iref I = 10u*v(pwr)
-Va0 a0s 0 pwl(0 0 210.0n 0 210.2n 0 270.0n 0 270.2n {vdd} 330.0n {vdd} 330.2n 0 390.0n 0 390.2n {vdd} 450.0n {vdd} 450.2n 0 510.0n 0 510.2n {vdd} 570.0n {vdd} 570.2n 0 630.0n 0 630.2n {vdd} 690.0n {vdd} 690.2n 0 750.0n 0 750.2n {vdd} 810.0n {vdd} 810.2n 0 870.0n 0 870.2n {vdd} 930.0n {vdd} 930.2n 0 990.0n 0 990.2n {vdd} 1050.0n {vdd} 1050.2n 0 1110.0n 0 1110.2n {vdd})
+
+* program supply up and down with no pulse, so that the reads follow a program exit
+Vfq fq 0 pwl(0 0 0.4u 0 0.7u 1 0.8u 1 1.1u 0)
+Bvpp vpps 0 V = {vread}*v(pwr) + ({vpp_prog} - {vread})*v(fq)
+Rvpp vpps vpp 1
+Bvmid vmids 0 V = {vread}*v(pwr) + ({vmid_ratio}*{vpp_prog} - {vread})*v(fq)
+Rvmid vmids vmid 1
+
+* PINS
+* program mode on bit (5, 5) from 200 to 1300 ns, then rows 0 to 15 read every 60 ns
+Va0 a0s 0 pwl(0 0 150.0n 0 150.2n {vdd} 1300.0n {vdd} 1300.2n 0 1470.0n 0 1470.2n {vdd} 1530.0n {vdd} 1530.2n 0 1590.0n 0 1590.2n {vdd} 1650.0n {vdd} 1650.2n 0 1710.0n 0 1710.2n {vdd} 1770.0n {vdd} 1770.2n 0 1830.0n 0 1830.2n {vdd} 1890.0n {vdd} 1890.2n 0 1950.0n 0 1950.2n {vdd} 2010.0n {vdd} 2010.2n 0 2070.0n 0 2070.2n {vdd} 2130.0n {vdd} 2130.2n 0 2190.0n 0 2190.2n {vdd} 2250.0n {vdd} 2250.2n 0 2310.0n 0 2310.2n {vdd})
 Ra0 a0s a0 1k
-Va1 a1s 0 pwl(0 0 210.0n 0 210.2n 0 270.0n 0 270.2n 0 330.0n 0 330.2n {vdd} 390.0n {vdd} 390.2n {vdd} 450.0n {vdd} 450.2n 0 510.0n 0 510.2n 0 570.0n 0 570.2n {vdd} 630.0n {vdd} 630.2n {vdd} 690.0n {vdd} 690.2n 0 750.0n 0 750.2n 0 810.0n 0 810.2n {vdd} 870.0n {vdd} 870.2n {vdd} 930.0n {vdd} 930.2n 0 990.0n 0 990.2n 0 1050.0n 0 1050.2n {vdd} 1110.0n {vdd} 1110.2n {vdd})
+Va1 a1s 0 pwl(0 0 1530.0n 0 1530.2n {vdd} 1650.0n {vdd} 1650.2n 0 1770.0n 0 1770.2n {vdd} 1890.0n {vdd} 1890.2n 0 2010.0n 0 2010.2n {vdd} 2130.0n {vdd} 2130.2n 0 2250.0n 0 2250.2n {vdd})
 Ra1 a1s a1 1k
-Va2 a2s 0 pwl(0 0 210.0n 0 210.2n 0 270.0n 0 270.2n 0 330.0n 0 330.2n 0 390.0n 0 390.2n 0 450.0n 0 450.2n {vdd} 510.0n {vdd} 510.2n {vdd} 570.0n {vdd} 570.2n {vdd} 630.0n {vdd} 630.2n {vdd} 690.0n {vdd} 690.2n 0 750.0n 0 750.2n 0 810.0n 0 810.2n 0 870.0n 0 870.2n 0 930.0n 0 930.2n {vdd} 990.0n {vdd} 990.2n {vdd} 1050.0n {vdd} 1050.2n {vdd} 1110.0n {vdd} 1110.2n {vdd})
+Va2 a2s 0 pwl(0 0 150.0n 0 150.2n {vdd} 1300.0n {vdd} 1300.2n 0 1650.0n 0 1650.2n {vdd} 1890.0n {vdd} 1890.2n 0 2130.0n 0 2130.2n {vdd})
 Ra2 a2s a2 1k
-Va3 a3s 0 pwl(0 0 210.0n 0 210.2n 0 270.0n 0 270.2n 0 330.0n 0 330.2n 0 390.0n 0 390.2n 0 450.0n 0 450.2n 0 510.0n 0 510.2n 0 570.0n 0 570.2n 0 630.0n 0 630.2n 0 690.0n 0 690.2n {vdd} 750.0n {vdd} 750.2n {vdd} 810.0n {vdd} 810.2n {vdd} 870.0n {vdd} 870.2n {vdd} 930.0n {vdd} 930.2n {vdd} 990.0n {vdd} 990.2n {vdd} 1050.0n {vdd} 1050.2n {vdd} 1110.0n {vdd} 1110.2n {vdd})
+Va3 a3s 0 pwl(0 0 1890.0n 0 1890.2n {vdd})
 Ra3 a3s a3 1k
-Vre res 0 pulse(0 {vdd} 220n 200p 200p 30n 60n)
+Vc0 c0s 0 pwl(0 0 150.0n 0 150.2n {vdd} 1300.0n {vdd} 1300.2n 0)
+Rc0 c0s c0 1k
+Vc2 c2s 0 pwl(0 0 150.0n 0 150.2n {vdd} 1300.0n {vdd} 1300.2n 0)
+Rc2 c2s c2 1k
+Vpgm pgms 0 pwl(0 0 200.0n 0 200.2n {vdd} 1300.0n {vdd} 1300.2n 0)
+Rpgm pgms pgm 1k
+Vre res 0 pwl(0 0 1420.0n 0 1420.2n {vdd} 1450.0n {vdd} 1450.2n 0 1480.0n 0 1480.2n {vdd} 1510.0n {vdd} 1510.2n 0 1540.0n 0 1540.2n {vdd} 1570.0n {vdd} 1570.2n 0 1600.0n 0 1600.2n {vdd} 1630.0n {vdd} 1630.2n 0 1660.0n 0 1660.2n {vdd} 1690.0n {vdd} 1690.2n 0 1720.0n 0 1720.2n {vdd} 1750.0n {vdd} 1750.2n 0 1780.0n 0 1780.2n {vdd} 1810.0n {vdd} 1810.2n 0 1840.0n 0 1840.2n {vdd} 1870.0n {vdd} 1870.2n 0 1900.0n 0 1900.2n {vdd} 1930.0n {vdd} 1930.2n 0 1960.0n 0 1960.2n {vdd} 1990.0n {vdd} 1990.2n 0 2020.0n 0 2020.2n {vdd} 2050.0n {vdd} 2050.2n 0 2080.0n 0 2080.2n {vdd} 2110.0n {vdd} 2110.2n 0 2140.0n 0 2140.2n {vdd} 2170.0n {vdd} 2170.2n 0 2200.0n 0 2200.2n {vdd} 2230.0n {vdd} 2230.2n 0 2260.0n 0 2260.2n {vdd} 2290.0n {vdd} 2290.2n 0 2320.0n 0 2320.2n {vdd} 2350.0n {vdd} 2350.2n 0)
 Rre res re 1k
-XDUT a0 a1 a2 a3 0 0 0 re 0 0 do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
+
+* MACRO
+* the macro bench's pattern: (r, r mod 8) programmed
+XDUT a0 a1 a2 a3 c0 0 c2 re pgm 0 do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
 + p0_0=1 p1_1=1 p2_2=1 p3_3=1 p4_4=1 p5_5=1 p6_6=1 p7_7=1 p8_0=1 p9_1=1 p10_2=1 p11_3=1
 + p12_4=1 p13_5=1 p14_6=1 p15_7=1
+
 .control
-tran 50p 1180n 0 2n uic
+tran 50p 2400n 0 2n uic
 write stress.raw
 let vh = 0.5*v(vdd)[length(time)-1]
 let read_errors = 0
 let r = 0
 while r lt 16
-  let ts = r*60n + 249n
+  let ts = r*60n + 1449n
   let rm = r
   if rm ge 8
     let rm = r - 8

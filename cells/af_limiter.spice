@@ -43,10 +43,10 @@ XMPU VGL VMID VPP VPP sg13_hv_pmos w=0.3u l=40u ng=1 ad=0.102p as=0.102p pd=1.28
 
 * WELL JUNCTIONS
 * own n-wells of MX1, MX2 (about 6.5 x 3.5 um) and MDC (about 5 x 3.5 um) to the
-* substrate: the kit has no plain n-well diode, nBuLay's (ddnwpsub) is the nearest
-XDX1 VGL VSS ddnwpsub w=6.5u l=3.5u
-XDX2 W1 VSS ddnwpsub w=6.5u l=3.5u
-XDDC Y VSS ddnwpsub w=5u l=3.5u
+* substrate: an isolbox with its p-well on the well leaves only its nBuLay diode (ddnwpsub), the nearest model
+XDX1 VGL VGL VSS isolbox w=6.5u l=3.5u
+XDX2 W1 W1 VSS isolbox w=6.5u l=3.5u
+XDDC Y Y VSS isolbox w=5u l=3.5u
 
 * SENSE BIAS
 * MNB: 0.7 x MR (7 uA) into the sense replica: the top of the read window, for speed

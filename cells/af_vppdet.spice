@@ -26,8 +26,8 @@ XMKP P N2 VMID VMID sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u p
 XMPC1 P2 VMID P P sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMPC2 Q VRB P2 P2 sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * own n-wells of MPC1 and MPC2, about 4 x 3 um each
-XDW1 P VSS ddnwpsub w=4u l=3u
-XDW2 P2 VSS ddnwpsub w=4u l=3u
+XDW1 P P VSS isolbox w=4u l=3u
+XDW2 P2 P2 VSS isolbox w=4u l=3u
 * MNF: floor of P2 at VRB - Vtn while MPS is off; without it P2 sat near 0 V at
 * -40 C, and P rose to VMID + 0.8 V before P2 followed (4.0 V across MPC1)
 XMNF VMID VRB P2 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

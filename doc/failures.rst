@@ -150,3 +150,45 @@ whole circuit; later ones from the mends of the program path.
    rshunt 1e9: 294.5 ns); the same deck with ngspice's default solver ran through that
    instant (300 ns in 460 s against 180 s with KLU), but a full run without KLU stopped
    at 354 ns (entry 14), so the deck keeps KLU. Not cured.
+21. **Filament model leaked into intact fuse nodes at 125 C** (read0 at ff_hot). The knee
+   diode, held at -30 V by its blocking source while intact, passed 170 nA from SL into
+   F. Fix: the filament's series conductance follows its state (1 pS intact, 1 S
+   broken); the filament bench now gives 1.5 pA at the read supply and 7 pA at the
+   program level at -40, 27 and 125 C (row filament_intact).
+22. **VDD-good came up while VDD was absent** (af_mode, mode bench, power-up with VDD
+   1 us behind VMID). The long pull-up's channel charge dragged the detector node below
+   ground as VMID rose. Fix: a MIM capacitor from the detector node to VMID and a
+   shorter pull-up gated by VDD.
+23. **Power-down seen too late** (same bench): with 37 fF on the detector node VDD was
+   seen bad only at 0.25 V. Fix: a 3 x 3 um capacitor and a low-threshold first
+   inverter; VDD is now seen bad at 0.53 to 0.84 V.
+24. **PGS glitched to VMID at power-up** while VMID passed 0.6 to 1 V, because the
+   delayed program state started high. Fix: the delay's capacitor goes to VMID.
+25. **No convergent time step at the Schmitt output of af_mode** (mode bench, sf_cold),
+   at the instant it flips. Fix: weaker feedback devices (0.3/1 um). This may only have
+   moved the instant; every corner completes now.
+26. **Kicks below ground in af_mode**: the falling PGSB pulled the delayed signal to
+   -0.2 V, and the read-enable stack nodes went to -0.32 V when VDD-good fell. Fix: a
+   stiffer driver of the delayed signal and the delayed VDD-good at the foot of the
+   read-enable stack; the worst device fell from 3.92 to 3.78 V (still over 3.63 V for a
+   few time points at ff_hot in read, signoff/pending level-shifter-kicks).
+27. **Program-level detector threshold too high** (af_vppdet alone, 2 us ramps): two
+   PMOS diodes with body effect tripped at 3.4 V of VPP - VMID. Fix: one diode; PLV
+   now rises at 1.5 to 2.2 V and falls at 1.2 V.
+28. **4.2 V across the detector's crossing PMOS**: the L-side node stayed near 0 V while
+   the H-side node rose to VMID + 0.8 V. Fix: a second stacked PMOS gated from VRB, a
+   clamp on the output node and a floor device under the second stack node.
+29. **No convergent step in the program bench at ff_hot, 816.8 ns** (ngspice named the
+   diode of MX1's well): a step of several nanoseconds across the onset of breakdown.
+   Fix: a tracking element on the selected filament's damage node, connected to
+   nothing else, shortens the step there at whatever time the corner breaks the oxide.
+30. **Column shifter took the wrong state during the 60 ns supply ramp** (program bench,
+   ss_cold and fs_hot: the oxide never broke, BL stayed at VMID). The 40 um gate of the
+   bit-line driver's PMOS coupled up with VPP faster than the stacked PMOS of the shifter
+   could pull it down. Fix: a two-stage H-domain buffer inside af_bldrv.
+31. **Source-line hold spread**: the hold sits 0.33 to 0.47 V under VMID and 0.7 mA lifts
+   SL about 0.25 V above it (af_sldrv alone). Widening the clamp from 100 to 200 um
+   narrowed this only partly. Open.
+32. **Read trip sweep never finished** (read1 at sf_cold and ss_cold): a DC sweep of the
+   whole deck had not finished after 4 minutes at -40 C. Fix: a spare sense inverter
+   whose input is ramped inside the transient, before the read.
