@@ -1,0 +1,149 @@
+Design review
+=============
+
+Findings of the plan's design review (R1 to R10), of its second round against the
+first whole circuit (R11 to R20), of the review of that revision (R21 to R25) and the
+four cases of the second reading of the netlists. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Runs
+are on schematic netlists with estimated wire loads; "CI run" means the last full
+``.ci/run``, "scratch" a deck outside signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Keeper gated by WLB: on in the selected bit, off on unselected rows
+     - serious
+     - MK's gate is the row's SELH (af_wldrv)
+     - program bench x_sel_v 4.99 V, x_unsel_v 3.31 V at tt (scratch)
+   * - R2
+     - One isolation well at VMID forward-biases every programmed bit
+     - serious
+     - one isolated well and GISO line a row; unselected source lines held under VMID
+     - program bench f_nb_margin_v (row program_neighbour_margin), stress fwd_max_v (row stress_forward_bias); not yet on the mended macro
+   * - R3
+     - Pulses sized from VPP, not the oxide voltage
+     - serious
+     - saturating foot, first pulse 5.5 us (1.5 tBD at 6.22 V), doubling retries
+     - program bench vox_pre_v 6.60 V at tt and 6.93 V at ff_hot (scratch); macro bench pulses
+   * - R4
+     - MP1b overstressed at breakdown by the bit line's charge
+     - serious
+     - current limited inside the bit (MP1a is the mirror's output)
+     - stress bench x_minus_f_max_v (row stress_x_minus_f), dt_bd_ps; pending
+   * - R5
+     - No headroom for 1 mA through four PMOS
+     - serious
+     - path of bit-line driver, MP1a, MP1b only
+     - program bench ifuse_ma 0.92 / 0.91 mA at tt, 0.97 / 0.96 mA at ff_hot (scratch); pending at the slow corners
+   * - R6
+     - Crossing PMOS with its n-well on VPP
+     - serious
+     - own n-wells at the source, with their substrate diodes
+     - stress script counts the bulk (tests/test_stress.py); stress bench pending
+   * - R7
+     - No window for the read clamp
+     - serious
+     - 7 uA mirrored sense current, isolation W/L 11, self-timed window
+     - read1 and read0 at every corner (CI run), read0 20 samples at fs_hot with the replica window, margin 0.45 to 0.52 V
+   * - R8
+     - Whole-macro run overruns CI
+     - serious
+     - 10 MHz clock, 9 ns step cap for d_cosim, current-source filament
+     - macro bench sim_us and wall time; pending
+   * - R9
+     - Access budget with no reserve
+     - serious
+     - decode and mux on VMID
+     - access bench, 10.6 ns at ss_cold and 12.7 ns at fs_hot with the replica window
+   * - R10
+     - Sense currents lift SL before the pulse
+     - serious
+     - only the selected row senses in program; foot holds SL
+     - program bench sl_pre_mv 4.5 mV at tt, 1.3 mV at ff_hot (scratch)
+   * - R11, case 1
+     - Selected well forward-biases its fuse nodes as SL drops at exit
+     - serious
+     - af_mode: PGS rises before and falls after PGW by a real delay (14 to 42 ns, at least four well fall times)
+     - mode bench tau_exit_ns (row mode_exit_delay) at five corners; stress fwd_max_v pending
+   * - R12
+     - VMID latches power before VDD, row 0 enters program
+     - serious
+     - VDD-good detector in af_mode holds every mode line low
+     - mode bench powerup_glitch_v 0.04 to 0.07 V (row mode_powerup); read_stress pending
+   * - R13
+     - Limiter reference at read level drags unselected word lines
+     - serious
+     - reference only with LEN (program and PLV from af_vppdet); VGL pulled weakly to VPP
+     - program bench: VGL 4.99 V against VMID 3.06 V during the ramp at ss_cold (scratch); stress pending
+   * - R14, case 4
+     - V_SLC follows VRB, neighbours forward-bias the well
+     - serious
+     - hold at VMID - 0.3 V from an rhigh divider (af_sldrv)
+     - program bench f_nb_margin_v 0.25 V at tt, 0.13 V at ff_hot (scratch); hold spread open (pending)
+   * - R15, case 3
+     - X - F near 3.44 V at breakdown
+     - serious
+     - GISO and S at VMID, MI follows, well junction clamps
+     - stress x_minus_f_max_v and fwd_bd_max_v; pending
+   * - R16
+     - Filament model leaks 172 nA at 125 C
+     - serious
+     - series conductance follows the state
+     - filament bench, row filament_intact: 7 pA at most at -40, 27 and 125 C
+   * - R17
+     - Fixed read window closes 0.06 V above the trip at ff_hot
+     - serious
+     - window closed by a replica bit (af_rdctl)
+     - read0 at ff_hot margin 0.48 V, fs_hot 0.50 V
+   * - R18
+     - Whole-macro run too long
+     - serious
+     - 5.5 us first pulse, 400 / 500 ns waits, one slow bit
+     - macro bench prints pulses and sim_us; pending
+   * - R19
+     - CI budget
+     - minor
+     - measured cost per point
+     - README gives the CI run's times
+   * - R20
+     - Runs stop with no convergent step
+     - serious
+     - trtol = 1 in every deck, step guards, no floating nodes
+     - every bench completes: not yet shown on the mended macro (pending)
+   * - R21
+     - Milliampere GISO bias makes MI a second program path
+     - serious
+     - GISO stays at VMID
+     - stress bench pending
+   * - R22
+     - CI budget did not bound the longest run
+     - serious
+     - bound from measured macro runs
+     - pending with macro_function_tt
+   * - R23
+     - Intact oxide 3.3 V after PGM falls
+     - serious
+     - array leaves program once PLV falls, while PGM is high (af_mode latch)
+     - mode bench exit_after_plv_ns about 1 ns; read_stress from PGM fall pending
+   * - R24
+     - Bit-line driver drop outside the mirror
+     - serious
+     - one-tenth replicas of driver and column wire in the mirror's diode
+     - program bench ifuse_ma (scratch, tt and ff_hot)
+   * - R25
+     - Replica window without margin
+     - minor
+     - dummy pull-up 0.8 of a real one, extra 0.3 uA from its F
+     - read0 20 samples at fs_hot, lowest margin 0.45 V
+   * - case 2
+     - Reset in the middle of a pulse
+     - serious
+     - af_seq drops PP and VPP_REQ, holds PGM, A and C for T_VPP_DOWN
+     - tests/rtl/tb_af_seq.sv; stress bench's second program; pending
