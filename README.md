@@ -53,8 +53,14 @@ How the macro works, by mode:
   3.3 V. The selected word line carries VGL, the gate voltage of the limiter's mirror,
   so MP1a limits the fuse current to 1 mA inside the bit. PP turns on the selected
   column's source-line foot: only then does the oxide see VPP and break. For the rest
-  of program mode the source lines sit at V_SLC (about 2.8 V) so that programmed bits
+  of program mode the source lines sit at V_SLC, VMID - 0.3 V, so that programmed bits
   never forward-bias the selected row's isolated well.
+- Mode order (af_mode): the array enters program on PGM at the read level and leaves
+  it once af_vppdet sees VPP back at the read level, even while PGM is still high. The
+  source lines enter program first and leave last, a real delay of 14 to 42 ns (by
+  corner) after the wells, GISO and S. The limiter's reference flows only while the
+  array is in program and VPP is at program level, and the pulse acts only then.
+  Until VDD is good every mode line is held low.
 
 Where this design departs from the plan (architecture, sections 4 and 6), and why:
 
@@ -65,7 +71,7 @@ Where this design departs from the plan (architecture, sections 4 and 6), and wh
   VRB: its spread over corners is then the mirror's only.
 - In program the selected row's sense nodes are held at VMID by a PMOS a bit (af_sense
   MPG), so that the isolation device clamps the fuse node when it collapses at
-  breakdown (docs/failures.md, item 8).
+  breakdown (doc/failures.rst, entry 10).
 - Power-down means RE, PGM and PP low and the reference IREF off.
 
 ## Set-up and the two commands
@@ -78,10 +84,9 @@ step ends `SIGNOFF OPEN` (everything that fails is on the pending list).
 
     make main     # the main job: the whole macro at typical programs 16 bits (row r, column r mod 8)
                   # through the sequencer and reads all 128 back, printing the bit map and bit_errors
-                  # (in this step the run stops before the job ends, at tt after eight of the 16
-                  # programs, with no convergent time step: signoff/pending)
-    make test     # the project's tests: the stress script's tests (pytest) and the sequencer's
-                  # self-checking Icarus bench
+                  # (not yet seen to finish on the present cells: signoff/pending)
+    make test     # installs pytest and numpy, then runs the stress script's tests (pytest)
+                  # and the sequencer's self-checking Icarus bench
 
 Also: `make sim BENCH=read1 CORNER=ss_cold` (one bench at one corner),
 `make signoff` (the whole check, as CI runs it), `make levels` (regenerates
@@ -90,6 +95,19 @@ CI (`.ci/run`) installs pytest and numpy, prints `signoff/pending`, runs `make t
 builds the logic and runs `signoff run` on each configuration in `signoff/`.
 
 ## Results
+
+The mends of the program path (af_mode, af_vppdet, the gated limiter, the source-line
+hold at VMID - 0.3 V, the replica read window, the buffered bit-line driver, the
+mended filament model) came after the CI run of the table below. On the present cells
+we have these bench runs (`signoff sim`, schematic): access at tt 9.84 ns; read0 at
+ff_hot and fs_hot 0 wrong bits with 0.48 and 0.50 V of margin over the sense
+inverter's trip, and 0 wrong bits in 20 mismatch samples at fs_hot (margin 0.45 to
+0.52 V); read1 at sf_cold and ss_cold 0 wrong bits (margin 0.21 and 0.15 V); access
+at ss_cold 10.6 ns and fs_hot 12.7 ns; the mode bench met at all five corners; the
+filament bench 7 pA at most. The program bench (two rows, scratch runs of its deck)
+gave 0.92 / 0.91 mA at tt and 0.97 / 0.96 mA at ff_hot (300 ohm / 1 kOhm); at ss_cold
+the oxide did not break. Everything else on the new cells waits for the CI run and
+stands in `signoff/pending`.
 
 Every figure below is from schematic netlists (estimated wire loads; nothing is drawn
 yet) and names its run: "CI run" is a full `.ci/run` of this step's decks on a clean
@@ -122,7 +140,7 @@ signoff): the fuse broke 200 ns after the pulse began with VPP at 6.6 V and 0.93
 flowed at a 300 ohm filament (one row, 16-row array likewise); the level shifters and
 H drivers took the right state at all five corners (one row's and one column's
 shifters with the word-line, SELH and bit-line drivers); the powered-down macro drew
-42 uA before the shifters' inputs were gated in read (docs/failures.md, item 10).
+42 uA before the shifters' inputs were gated in read (doc/failures.rst, entry 12).
 
 Time per run, one core (R8): the whole macro (2,800 devices) costs 0.2 to 0.4 s a time
 point with KLU. Macro bench at tt, run outside CI on one core beside other runs: at the
@@ -146,5 +164,5 @@ per-corner time can be given yet. A row-level read bench takes about 30 s.
   figures (product code, tests in `tests/test_stress.py`).
 - `signoff/adafuse.toml` (includes the locked `signoff/adafuse.limits.toml`),
   `signoff/pending`.
-- `docs/review.md`: the design review's findings and the runs that show each handled;
-  `docs/failures.md`: each design failure met, its cause and fix.
+- `doc/design_review.rst`: the review table (failing case, severity, fix, test or run);
+  `doc/failures.rst`: each design failure met, its cause and fix.
