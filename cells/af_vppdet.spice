@@ -25,9 +25,6 @@ XMKP P N2 VMID VMID sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u p
 * MPC1, MPC2: wide, so their Vsg stays near Vt at these currents; own n-wells
 XMPC1 P2 VMID P P sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMPC2 Q VRB P2 P2 sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* RKP: ties P to VMID by about 1 MOhm; left to femtoamperes while VPP = VMID, the node
-* stopped the whole macro with no convergent step as VPP began to ramp
-XRKP P VMID VSS rhigh w=0.5u l=385u
 * own n-wells of MPC1 and MPC2, about 4 x 3 um each
 XDW1 P P VSS isolbox w=4u l=3u
 XDW2 P2 P2 VSS isolbox w=4u l=3u
