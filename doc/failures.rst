@@ -192,3 +192,9 @@ whole circuit; later ones from the mends of the program path.
 32. **Read trip sweep never finished** (read1 at sf_cold and ss_cold): a DC sweep of the
    whole deck had not finished after 4 minutes at -40 C. Fix: a spare sense inverter
    whose input is ramped inside the transient, before the read.
+33. **Open: the mended whole macro stops as VPP begins to ramp** (macro bench at tt,
+   bench run outside CI): no convergent time step at 1.248 us, ngspice naming the
+   substrate diode of af_vppdet's own well (an isolbox with its p-well on the well).
+   A 1 MOhm rhigh tie of that well to VMID moved the stop to 8 ns of the power-up, so it
+   was taken out. The access bench, the same macro in read, runs through (9.84 ns at
+   tt). Cause not found; listed in signoff/pending.
