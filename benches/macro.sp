@@ -29,8 +29,10 @@ Bvmid vmids 0 V = {vread}*v(pwr) + ({vmid_ratio}*{vpp_prog} - {vread})*v(fq)
 Rvmid vmids vmid 1
 
 * CLOCK AND RESET
-* Cap ngspice's step at 9 ns, under one unit of the logic's time (10 ns): d_cosim cannot
-* undo a step in which the logic ran. The clock is digital and never reaches the macro.
+* Cap ngspice's step at 2 ns. It must stay under one unit of the logic's time (10 ns),
+* since d_cosim cannot undo a step in which the logic ran; at 9 ns the first step after
+* a pin edge that followed quiet time found no convergent step (ff_hot, sf_cold, tt).
+* The clock is digital and never reaches the macro.
 * kick toggles 12 ns after each clock edge so that Icarus runs every edge; DO and the
 * reset reach the logic through flip-flops clocked 80 ns after each rising edge.
 Vosc cntl 0 0.5
@@ -88,6 +90,21 @@ xbpgm pgm pgm_d vdd 0 sg13g2_buf_1
 xbpp pp pp_d vdd 0 sg13g2_buf_1
 xbvreq vpp_req vreq_d vdd 0 sg13g2_buf_1
 
+.include benches/step_guard.inc
+
+* BREAKDOWN GUARD
+* the damage of each of the 16 bits to be programmed, steeply near 1 into 1 nF, cuts the
+* step at the onset of its breakdown, whenever the pulse brings it (as the program bench)
+Bgd gd 0 V = exp(40*(min(v(xdut.xarr.xr0.xf0.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr1.xf1.dmg), 1.2) - 1))
++ + exp(40*(min(v(xdut.xarr.xr2.xf2.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr3.xf3.dmg), 1.2) - 1))
++ + exp(40*(min(v(xdut.xarr.xr4.xf4.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr5.xf5.dmg), 1.2) - 1))
++ + exp(40*(min(v(xdut.xarr.xr6.xf6.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr7.xf7.dmg), 1.2) - 1))
++ + exp(40*(min(v(xdut.xarr.xr8.xf0.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr9.xf1.dmg), 1.2) - 1))
++ + exp(40*(min(v(xdut.xarr.xr10.xf2.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr11.xf3.dmg), 1.2) - 1))
++ + exp(40*(min(v(xdut.xarr.xr12.xf4.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr13.xf5.dmg), 1.2) - 1))
++ + exp(40*(min(v(xdut.xarr.xr14.xf6.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr15.xf7.dmg), 1.2) - 1))
+Cgd gd 0 1n
+
 * MACRO
 * every bit intact; bit (3, 3) breaks 35 times slower, so that it needs a second pulse
 XDUT a0 a1 a2 a3 c0 c1 c2 re pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
@@ -96,7 +113,7 @@ XDUT a0 a1 a2 a3 c0 c1 c2 re pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid
 .control
 save v(vdd) v(strobe) v(fin) v(failany) v(fc4) v(fc3) v(fc2) v(fc1) v(fc0) v(do0) v(do1) v(do2) v(do3) v(do4) v(do5) v(do6) v(do7) v(pp) v(vpp) v(pgm) v(re)
 stop when v(fin) > 0.6
-tran 0.1n 300u 0 9n
+tran 0.1n 300u 0 2n
 let vh = 0.5*v(vdd)[length(time)-1]
 
 * BIT MAP

@@ -6,6 +6,7 @@ adafuse stress: whole macro, a program with mode entry and exit, then one cut by
 .include cells/af_array.spice
 .include cells/af_macro.spice
 .include benches/do_load.inc
+.include benches/step_guard.inc
 
 * SUPPLIES
 * start from 0 V (uic) so that latches take their state in the transient
@@ -63,7 +64,7 @@ let n = length(time)
 let t1 = time[1,n-1]
 let dt = t1 - time[0,n-2]
 let near = (t1 ge tbd - 1n) and (t1 le tbd + 1n)
-let dt_bd_ps = max(dt*near)*1e12
+let dt_bd_ps = vecmax(dt*near)*1e12
 print dt_bd_ps
 .endc
 .end

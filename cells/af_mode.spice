@@ -133,19 +133,12 @@ XMDRN DRB PGMA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps
 XRD DRB RC VSS rhigh w=0.5u l=45u
 * capacitor to VMID, not ground: RC then follows VMID at power-up and D starts low
 XCD VMID RC cap_cmim w=12u l=12u
-* Schmitt trigger on the slow RC node; its feedback devices also keep the two stack nodes from floating
-* MSN1: Schmitt pull-down, 1u
-XMSN1 SO RC SN VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* MSN2: second of the stack
-XMSN2 SN RC VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* MSN3: weak feedback: a strong one stopped the run at sf_cold (no convergent step at the snap)
-XMSN3 VMID SO SN VSS sg13_hv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* MSP1: Schmitt pull-up, 2u
-XMSP1 SO RC SP VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* MSP2: second of the stack
-XMSP2 SP RC VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* MSP3: weak feedback, as XMSN3
-XMSP3 VSS SO SP VMID sg13_hv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* plain inverter on the slow RC node, no feedback: a regenerative snap here at the end of a
+* long quiet step in the whole macro found no convergent time step
+* MSN1: long, so the crowbar current of the 20 ns ramp stays small
+XMSN1 SO RC VSS VSS sg13_hv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* MSP1: long, 2:1 to the NMOS
+XMSP1 SO RC VMID VMID sg13_hv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * MDIP: minimum inverter
 XMDIP DN SO VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * MDIN: same inverter

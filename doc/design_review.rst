@@ -55,8 +55,8 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
    * - R8
      - Whole-macro run overruns CI
      - serious
-     - 10 MHz clock, 9 ns step cap for d_cosim, current-source filament
-     - macro bench sim_us and wall time; pending
+     - 10 MHz clock, step cap for d_cosim (2 ns since a pin edge after 9 ns steps found no convergent step), current-source filament
+     - macro bench sim_us and wall time (README); pending
    * - R9
      - Access budget with no reserve
      - serious
@@ -115,8 +115,8 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
    * - R20
      - Runs stop with no convergent step
      - serious
-     - trtol = 1 in every deck, step guards, no floating nodes
-     - every bench completes: not yet shown on the mended macro (pending)
+     - trtol = 1 in every deck; a step guard in the whole-macro decks over the end of af_mode's delay, the detector's switching and the supply ramp; a breakdown guard on each bit the macro bench programs; af_mode's Schmitt trigger made a plain inverter
+     - macro bench runs outside signoff at ff_hot and sf_cold pass their first program (8.6 us); stress at tt completes (20 min); the whole job still does not end within CI (pending)
    * - R21
      - Milliampere GISO bias makes MI a second program path
      - serious
@@ -125,7 +125,7 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
    * - R22
      - CI budget did not bound the longest run
      - serious
-     - bound from measured macro runs
+     - bound from measured macro runs: the job takes hours at tt (README), so the macro bench is cut at 20 minutes in CI
      - pending with macro_function_tt
    * - R23
      - Intact oxide 3.3 V after PGM falls

@@ -192,9 +192,24 @@ whole circuit; later ones from the mends of the program path.
 32. **Read trip sweep never finished** (read1 at sf_cold and ss_cold): a DC sweep of the
    whole deck had not finished after 4 minutes at -40 C. Fix: a spare sense inverter
    whose input is ramped inside the transient, before the read.
-33. **Open: the mended whole macro stops as VPP begins to ramp** (macro bench at tt,
-   bench run outside CI): no convergent time step at 1.248 us, ngspice naming the
-   substrate diode of af_vppdet's own well (an isolbox with its p-well on the well).
-   A 1 MOhm rhigh tie of that well to VMID moved the stop to 8 ns of the power-up, so it
-   was taken out. The access bench, the same macro in read, runs through (9.84 ns at
-   tt). Cause not found; listed in signoff/pending.
+33. **The mended whole macro stopped at self-timed events** (macro bench, every corner,
+   runs outside signoff): no convergent time step, each time naming another innocent
+   element (a well diode of af_vppdet, then of af_limiter, then a filament's knee diode
+   once every well diode was taken out). Cause: steps of 1.5 to 9 ns across events that
+   no source marks: the end of af_mode's delay (tt, 1.248 us, 27 ns after PGM rose),
+   the program-level detector's switching as VPP rises and falls (sf_cold 1.48 us,
+   tt 7.51 us), and the supply ramp (sf_cold, 9 ns). Fix: the delay's Schmitt trigger
+   became a plain inverter (its regenerative snap had stopped the mode bench at sf_cold
+   before), and the decks of
+   the whole macro include a step guard that loads nothing and cuts the step while the
+   delay node, the detector's nodes and the supply ramp pass their thresholds, with a
+   breakdown guard on the 16 bits that the macro bench programs. Each corner then runs
+   past its first program pulse.
+34. **Open: the whole macro still stops at a pin edge after long quiet steps** (macro
+   bench, same runs): at ff_hot exactly on the PGM pin's edge at 1.22 us, at sf_cold
+   on the edge of PGM falling at 7.92 us, at tt at 8.12 us, after 7 to 9 ns steps with
+   the circuit quiet. ngspice fails at every step size from the edge on, as when a
+   diverged Newton step is retried from its own result. The project's reltol of 1e-4
+   in place of the bench's 1e-3 stopped at the same instant. Listed in signoff/pending.
+35. **The stress bench printed no dt_bd_ps**: its `max` of one vector met a
+   two-argument function of that name. Fix: `vecmax`.

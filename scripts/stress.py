@@ -83,7 +83,7 @@ class StressError(Exception):
     pass
 
 
-# ---------------------------------------------------------------- netlist
+# NETLIST
 
 def strip_comment(line):
     """Drop a trailing ';' comment or a '$ ' comment (ngspice's)."""
@@ -298,7 +298,7 @@ def flatten(subckts, top, globals_, antifuse_cell):
     return hv, antifuses, filaments
 
 
-# ---------------------------------------------------------------- raw file
+# RAW FILE
 
 RAW_KEYS = {"title", "date", "command", "plotname", "flags", "no. variables",
             "no. points", "dimensions", "option", "offset"}
@@ -454,7 +454,7 @@ class Waves:
         return [self.row[n] for n in nets]
 
 
-# ---------------------------------------------------------------- figures
+# FIGURES
 
 def pair_maxima(w, a, b, chunk_bytes=256 << 20):
     """For rows a[k], b[k]: max over t of |V(a) - V(b)| and its time index,
@@ -590,7 +590,7 @@ def intact_ox_max_v(antifuses, filaments, intact_all, w):
     return best
 
 
-# ---------------------------------------------------------------- main
+# MAIN
 
 FIGURES = ("hv_max_v", "unsel_ox_max_v", "intact_ox_max_v", "fwd_max_v")
 

@@ -21,7 +21,7 @@ SCRIPT = os.path.join(ROOT, "scripts", "stress.py")
 CASES = os.path.join(HERE, "cases", "stress")
 
 
-# ------------------------------------------------------------ helpers
+# HELPERS
 
 def write_raw(path, time, waves, fmt="binary", flags="real", marker=None):
     """A raw file as ngspice's 'write' makes it: header, then the points,
@@ -77,7 +77,7 @@ def case(*parts):
     return os.path.join(CASES, *parts)
 
 
-# ------------------------------------------------------------ known answers
+# KNOWN ANSWERS
 
 @pytest.mark.parametrize("fmt", ["binary", "ascii"])
 def test_known_answer_drain_source(tmp_path, fmt):
@@ -181,7 +181,7 @@ def test_windows_make_a_union(tmp_path, first, second, expect, when):
     assert abs(val - expect) < 1e-6 and abs(t - when) < 1e-15
 
 
-# ------------------------------------------------------------ hierarchy
+# HIERARCHY
 
 HIER_WAVES = {"v(top_p)": 1.0, "x2.x1.n": 4.0, "V(X2.MID)": 0.5, "v(vw)": 0.1}
 
@@ -229,7 +229,7 @@ def test_signoff_defaults(tmp_path):
     assert "=" not in "".join(l for l in p.stdout.splitlines() if l.startswith("worst"))
 
 
-# ------------------------------------------------------------ antifuses
+# ANTIFUSES
 
 AF_T = [0, 1e-9, 2e-9, 3e-9]
 
@@ -300,7 +300,7 @@ def test_intact_missing_state_node(tmp_path):
               "--raw", str(raw)), "xr1.xfil1.lat")
 
 
-# ------------------------------------------------------------ inputs that must fail
+# INPUTS THAT MUST FAIL
 
 def test_no_raw_file(tmp_path):
     fails(run("--figure", "hv_max_v", "--netlist", case("known.sp"),
@@ -359,7 +359,7 @@ def test_no_hv_device(tmp_path):
               "--raw", str(raw)), "no sg13_hv")
 
 
-# ------------------------------------------------------------ a real ngspice raw file
+# A REAL NGSPICE RAW FILE
 
 def test_real_ngspice_raw(tmp_path):
     # fails, not skips, where ngspice is missing: the post script's format
@@ -396,7 +396,7 @@ def test_list_nodes():
     assert "v(0)" not in nodes and "v(in)" not in nodes
 
 
-# ------------------------------------------------------------ breakdown settling
+# BREAKDOWN SETTLING
 
 BD_T = [0, 1e-9, 2e-9, 2.5e-9, 4e-9, 5e-9]
 

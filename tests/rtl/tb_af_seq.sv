@@ -87,7 +87,7 @@ module tb_af_seq;
         end
     endtask
 
-    // ---------------- macro and supply stand-in ----------------
+    // MACRO AND SUPPLY STAND-IN
     integer tbd   [0:15][0:7];
     integer damage[0:15][0:7];
     logic [7:0] mem [0:15];

@@ -10,11 +10,10 @@ sections II.2 and II.3), rebuilt so that no hv device sees more than 3.63 V: eve
 switch of the program path is a stacked pair with its middle gate on a mid rail
 VMID = VPP/2 and a keeper on the inner node.
 
-This is the first step of the design: every block exists as first-cut
-transistors (schematic netlists with estimated wire loads), the whole macro runs
-in ngspice with the program-and-verify sequencer in d_cosim, and every row of the
-specification has its bench. Nothing is drawn yet. What is not met or not built is
-listed in `signoff/pending`, which CI prints.
+Every block exists as transistors (schematic netlists with estimated wire loads),
+the whole macro runs in ngspice with the program-and-verify sequencer in d_cosim, and
+every row of the specification has its bench. Nothing is drawn yet. What is not met
+or not built is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -57,8 +56,8 @@ How the macro works, by mode:
   never forward-bias the selected row's isolated well.
 - Mode order (af_mode): the array enters program on PGM at the read level and leaves
   it once af_vppdet sees VPP back at the read level, even while PGM is still high. The
-  source lines enter program first and leave last, a real delay of 14 to 42 ns (by
-  corner) after the wells, GISO and S. The limiter's reference flows only while the
+  source lines enter program first and leave last, a real delay (21.8 ns at tt, mode bench
+  run) after the wells, GISO and S. The limiter's reference flows only while the
   array is in program and VPP is at program level, and the pulse acts only then.
   Until VDD is good every mode line is held low.
 
@@ -71,7 +70,7 @@ Where this design departs from the plan (architecture, sections 4 and 6), and wh
   VRB: its spread over corners is then the mirror's only.
 - In program the selected row's sense nodes are held at VMID by a PMOS a bit (af_sense
   MPG), so that the isolation device clamps the fuse node when it collapses at
-  breakdown (doc/failures.rst, entry 10).
+  breakdown (Design failures, "Isolated p-well forward-biased at breakdown").
 - Power-down means RE, PGM and PP low and the reference IREF off.
 
 ## Set-up and the two commands
@@ -79,12 +78,12 @@ Where this design departs from the plan (architecture, sections 4 and 6), and wh
 The project needs, on the machine: ngspice 45 (with OSDI and XSPICE d_cosim),
 Icarus Verilog 13, Python 3 with numpy and pytest, GNU make, the IHP SG13G2 kit
 under `$PDK_ROOT` (`/opt/pdk`), and **signoff**, the project's sign-off tool
-(`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; this
-step ends `SIGNOFF OPEN` (everything that fails is on the pending list).
+(`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; the
+project now ends `SIGNOFF OPEN` (everything that fails is on the pending list).
 
     make main     # the main job: the whole macro at typical programs 16 bits (row r, column r mod 8)
                   # through the sequencer and reads all 128 back, printing the bit map and bit_errors
-                  # (not yet seen to finish on the present cells: signoff/pending)
+                  # (about three hours on one core; not yet seen to finish: signoff/pending)
     make test     # installs pytest and numpy, then runs the stress script's tests (pytest)
                   # and the sequencer's self-checking Icarus bench
 
@@ -96,61 +95,53 @@ builds the logic and runs `signoff run` on each configuration in `signoff/`.
 
 ## Results
 
-The mends of the program path (af_mode, af_vppdet, the gated limiter, the source-line
-hold at VMID - 0.3 V, the replica read window, the buffered bit-line driver, the
-mended filament model) came after the CI run of the table below. On the present cells
-we have these bench runs (`signoff sim`, schematic): access at tt 9.84 ns; read0 at
-ff_hot and fs_hot 0 wrong bits with 0.48 and 0.50 V of margin over the sense
-inverter's trip, and 0 wrong bits in 20 mismatch samples at fs_hot (margin 0.45 to
-0.52 V); read1 at sf_cold and ss_cold 0 wrong bits (margin 0.21 and 0.15 V); access
-at ss_cold 10.6 ns and fs_hot 12.7 ns; the mode bench met at all five corners; the
-filament bench 7 pA at most. The program bench (two rows, scratch runs of its deck)
-gave 0.92 / 0.91 mA at tt and 0.97 / 0.96 mA at ff_hot (300 ohm / 1 kOhm); at ss_cold
-the oxide did not break. Everything else on the new cells waits for the CI run and
-stands in `signoff/pending`.
+Every figure is from schematic netlists (estimated wire loads; nothing is drawn yet)
+and names its run. "CI run" is the last full `.ci/run` on a clean clone before the
+mends below (same cells but for af_mode's delay inverter); "bench run" is the deck run
+outside signoff, with the corner header that signoff writes, on one core beside up to
+seven other runs, on the cells and decks as committed. A row marked pending is in
+`signoff/pending` with its reason.
 
-Every figure below is from schematic netlists (estimated wire loads; nothing is drawn
-yet) and names its run: "CI run" is a full `.ci/run` of this step's decks on a clean
-clone with an empty HOME (it ended `SIGNOFF OPEN`; 69 minutes on 8 cores with two
-single-core macro runs beside it; a second on the final decks, alone on the machine,
-ended `SIGNOFF OPEN` in 68 minutes with the same figures); "bench run" is `signoff sim signoff/adafuse.toml BENCH
---corner C` on the same cells and decks. A row marked pending is in `signoff/pending`
-with its reason.
+| row | limit | figure | run | state |
+|---|---|---|---|---|
+| read_access, RE to DO into one stdcell input | <= 20 ns | 9.36 to 13.06 ns over the five corners | access, CI run | met |
+| read_access_10ns (stretch) | <= 10 ns | 13.06 ns at fs_hot | access, CI run | missed at fs_hot |
+| read1_20k, read1_50k (stretch), wrong bits | 0 | 0 at every corner | read1, CI run | met |
+| read1_20k_mismatch, 20 samples at tt and sf_cold | 0 | 0 in every sample | read1, CI run | met |
+| read0_leak, wrong bits | 0 | 0 at every corner | read0, CI run | met |
+| read0_leak_mismatch, 20 samples | 0 | 0 in every sample | read0, CI run | met |
+| powerdown_leakage | <= 2 uA | met at every corner | leak, CI run | met |
+| read_supply_current (tt, reads 3 to 5) | <= 200 uA | 101.6 uA | iread, bench run at tt | met |
+| program_hv_stress | <= 3.63 V | 4.02 V at tt, MI of bit (10, 3), drain to bulk, 8.07 us (its program cut by a reset) | stress, bench run at tt | pending |
+| program_unselected_oxide | <= 4.8 V | 3.82 V at tt, antifuse (4, 5), 1.0 us | stress, bench run at tt | met at tt |
+| stress_forward_bias (own row) | <= 0.3 V | 0.81 V at tt, MK of bit (15, 2), bulk to drain, 25.6 ns (power-up) | stress, bench run at tt | pending |
+| stress_x_minus_f (own row) | <= 3.5 V | 3.95 V at tt, 6.13 us (supply falling after the pulse) | stress, bench run at tt | pending |
+| program_current | 0.8..1.2 mA | no breakdown at ss_cold and fs_hot | program, CI run | pending |
+| macro_function_tt, macro_function | 0 wrong bits | no corner ends within CI | macro | pending |
+| mode_order, mode_exit_delay, mode_powerup (own rows) | | 0 errors, 21.8 ns exit delay at tt | mode, bench run at tt | met at tt; CI run met all five on the Schmitt trigger |
+| filament_intact (own row) | <= 1 nA | 6.6 pA | filament, bench run | met |
 
-| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run | state |
-|---|---|---|---|---|---|---|---|---|
-| read_access, RE to DO into one stdcell input | <= 20 ns | 9.46 | 10.44 | 9.39 | 9.05 | 12.19 | access, CI run | met |
-| read_access_10ns (stretch) | <= 10 ns | 9.46 | 10.44 | 9.39 | 9.05 | 12.19 | access, CI run | missed at ss_cold, fs_hot |
-| powerdown_leakage at 125 C, 3.6 V | <= 2 uA | 0.352 | 0.250 | 0.671 | 0.353 | 0.360 | leak, CI run | met |
-| read1_20k, wrong bits at the DO pins | 0 | 0 | 0 | 0 | 0 | 0 | read1, CI run | met |
-| read1_20k_mismatch, 20 samples | 0 | 0 in 18, 2 no value | | | 0 in 20 | | read1 with samples, CI run | pending: two samples at tt find no convergent time step |
-| read1_50k (stretch), wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read1, CI run | met |
-| read0_leak at 125 C, wrong bits at the DO pins | 0 | 0 (lowest S 2.32 V) | 0 (2.62 V) | 0 (1.06 V) | 0 (2.22 V) | 0 (2.29 V) | read0, CI run (lowest S: bench run) | met; at ff_hot the lowest sense node is only about 0.06 V above the inverter's trip |
-| read0_leak_mismatch at 125 C, 20 samples | 0 | 0 (lowest S 2.15 V) | | | 0 (lowest S 2.02 V) | 0 (lowest S 2.22 V) | read0, bench run with samples | met |
-| program_current | 0.8..1.2 mA | 0.93 / 0.92 (300 / 1 kOhm) | - | - | - | - | one-row scratch deck outside signoff; program, CI run | pending: no value (no convergent step at ff_hot and fs_hot, over 25 minutes at the others) |
-| macro_function_tt, macro_function | 0 wrong bits | - | - | - | - | - | macro | pending: the run stops before the job ends (at tt, eight of 16 programs) |
-| program_hv_stress | <= 3.63 V | 4.10 | 3.39 | 4.30 | - | - | stress, CI run | pending: missed at tt and ff_hot (MI of an unselected row as VPP comes up); no value at sf_cold, fs_hot |
-| program_unselected_oxide | <= 4.8 V | 4.10 | 2.85 | 5.13 | - | - | stress, CI run | pending: missed at ff_hot; no value at sf_cold, fs_hot |
-| read_intact_oxide | <= 1.5 V | - | - | - | - | - | read_stress, CI run | pending: no value (no convergent step); a partial run outside CI saw 1.75 V during the power-up ramp |
-| read_supply_current (tt, 3.3 V, row of 1 kOhm bits read back to back) | <= 200 uA | 113.5 | | | | | iread, CI run | met |
-| model_agreement, sequencer rows | | - | | | | | | pending: not built |
+The breakdown itself: the selected filament at tt broke 1.00 us into the stress bench
+(0.2 us after the pulse began), and the forward bias within 1 ns of it peaked at
+0.36 V (source-line clamp of column 5).
 
-Other figures met on the way (scratch decks of one block or one row at tt, outside
-signoff): the fuse broke 200 ns after the pulse began with VPP at 6.6 V and 0.93 mA
-flowed at a 300 ohm filament (one row, 16-row array likewise); the level shifters and
-H drivers took the right state at all five corners (one row's and one column's
-shifters with the word-line, SELH and bit-line drivers); the powered-down macro drew
-42 uA before the shifters' inputs were gated in read (doc/failures.rst, entry 12).
+## Time per run
 
-Time per run, one core (R8): the whole macro (2,800 devices) costs 0.2 to 0.4 s a time
-point with KLU. Macro bench at tt, run outside CI on one core beside other runs: at the
-project's reltol 1e-4, 1.82 us of the job in 9 minutes (2,814 points, 0.19 s each; the
-power-up alone took 1,157 points, then about 40 points a clock cycle while the pins are
-still and 150 to 450 at each edge of the pins); at reltol 1e-3 (the deck as committed),
-eight programs of 1.8 us each, one pulse a bit, in 53 minutes (15,709 points, 14.9 us),
-where it stopped (signoff/pending). The whole job at tt (16 programs and 16 reads, about
-34 us) would take about two hours on one core; no corner has completed, so no
-per-corner time can be given yet. A row-level read bench takes about 30 s.
+One core beside up to seven other runs, KLU, bench runs:
+
+| bench | corner | wall time | simulated |
+|---|---|---|---|
+| iread (three reads averaged) | tt | 12.9 min | 0.47 us |
+| stress | tt | 20.0 min | 8.6 us |
+| macro, first program of the job | ff_hot | 11.1 min | 8.6 us |
+| macro, first program of the job | sf_cold | 11.5 min | 8.6 us |
+| macro, whole job | tt | about 0.75 us a minute (11 us in 15 min) | needs about 130 us |
+
+The whole job at tt would then take about three hours on one core, and the slow
+corners more (the slow bit needs all five pulses there), so macro_function cannot end
+within the two hours of CI at any corner. In CI the macro bench is cut at 20 minutes.
+Cutting its cost (the reads: about 800 time points and two minutes each, at the RE
+edges and the replica's window) stays open in `signoff/pending`.
 
 ## Files
 
