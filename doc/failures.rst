@@ -200,16 +200,23 @@ whole circuit; later ones from the mends of the program path.
    the program-level detector's switching as VPP rises and falls (sf_cold 1.48 us,
    tt 7.51 us), and the supply ramp (sf_cold, 9 ns). Fix: the delay's Schmitt trigger
    became a plain inverter (its regenerative snap had stopped the mode bench at sf_cold
-   before), and the decks of
-   the whole macro include a step guard that loads nothing and cuts the step while the
+   before), and the decks of the whole macro include a step guard that loads nothing and cuts the step while the
    delay node, the detector's nodes and the supply ramp pass their thresholds, with a
    breakdown guard on the 16 bits that the macro bench programs. Each corner then runs
    past its first program pulse.
-34. **Open: the whole macro still stops at a pin edge after long quiet steps** (macro
+34. **The whole macro stopped at a pin edge after long quiet steps** (macro
    bench, same runs): at ff_hot exactly on the PGM pin's edge at 1.22 us, at sf_cold
    on the edge of PGM falling at 7.92 us, at tt at 8.12 us, after 7 to 9 ns steps with
    the circuit quiet. ngspice fails at every step size from the edge on, as when a
    diverged Newton step is retried from its own result. The project's reltol of 1e-4
-   in place of the bench's 1e-3 stopped at the same instant. Listed in signoff/pending.
+   in place of the bench's 1e-3 stopped at the same instant, and 1 ns edges on the
+   bench's pin drivers only moved the stop (ff_hot 8.42 us). Fix: a 2 ns step cap in
+   place of 9 ns; ff_hot and sf_cold then ran through the first program (8.6 us), and
+   tt past 22 us. Open: ss_cold still stopped at 11.34 us, in the second program.
 35. **The stress bench printed no dt_bd_ps**: its `max` of one vector met a
    two-argument function of that name. Fix: `vecmax`.
+36. **Open: intact oxide over its read limit in the power-up** (read_stress, tt and
+   ff_hot): 3.18 and 3.55 V across an intact antifuse of row 15, drain to gate, 55 to
+   60 ns into the bench's power-up, where every supply ramps from 0 V in 50 ns. From the
+   program exit on, through the reads, the oxide stays at 1.07 and 1.22 V. Cause not
+   yet traced; listed in signoff/pending.

@@ -112,18 +112,19 @@ seven other runs, on the cells and decks as committed. A row marked pending is i
 | read0_leak_mismatch, 20 samples | 0 | 0 in every sample | read0, CI run | met |
 | powerdown_leakage | <= 2 uA | met at every corner | leak, CI run | met |
 | read_supply_current (tt, reads 3 to 5) | <= 200 uA | 101.6 uA | iread, bench run at tt | met |
-| program_hv_stress | <= 3.63 V | 4.02 V at tt, MI of bit (10, 3), drain to bulk, 8.07 us (its program cut by a reset) | stress, bench run at tt | pending |
-| program_unselected_oxide | <= 4.8 V | 3.82 V at tt, antifuse (4, 5), 1.0 us | stress, bench run at tt | met at tt |
-| stress_forward_bias (own row) | <= 0.3 V | 0.81 V at tt, MK of bit (15, 2), bulk to drain, 25.6 ns (power-up) | stress, bench run at tt | pending |
-| stress_x_minus_f (own row) | <= 3.5 V | 3.95 V at tt, 6.13 us (supply falling after the pulse) | stress, bench run at tt | pending |
+| program_hv_stress | <= 3.63 V | 4.02 V at tt, MI of bit (10, 3), drain to bulk, 8.07 us (its program cut by a reset); 4.19 V at ff_hot, a column-decoder NMOS, 7.00 us | stress, bench runs at tt and ff_hot | pending |
+| program_unselected_oxide | <= 4.8 V | 3.82 V at tt, 3.79 V at ff_hot | stress, bench runs at tt and ff_hot | met at both |
+| stress_forward_bias (own row) | <= 0.3 V | 0.81 V at tt, MK of bit (15, 2), bulk to drain, 25.6 ns (power-up); 0.79 V at ff_hot, 55.7 ns | stress, bench runs at tt and ff_hot | pending |
+| stress_x_minus_f (own row) | <= 3.5 V | 3.95 V at tt, 4.02 V at ff_hot, 6.1 us (supply falling after the pulse) | stress, bench runs at tt and ff_hot | pending |
+| read_intact_oxide | <= 1.5 V | 3.18 V at tt, 3.55 V at ff_hot, in the power-up (55 to 60 ns); 1.07 and 1.22 V from PGM fall on | read_stress, bench runs at tt and ff_hot | pending |
 | program_current | 0.8..1.2 mA | no breakdown at ss_cold and fs_hot | program, CI run | pending |
 | macro_function_tt, macro_function | 0 wrong bits | no corner ends within CI | macro | pending |
 | mode_order, mode_exit_delay, mode_powerup (own rows) | | 0 errors, 21.8 ns exit delay at tt | mode, bench run at tt | met at tt; CI run met all five on the Schmitt trigger |
 | filament_intact (own row) | <= 1 nA | 6.6 pA | filament, bench run | met |
 
-The breakdown itself: the selected filament at tt broke 1.00 us into the stress bench
-(0.2 us after the pulse began), and the forward bias within 1 ns of it peaked at
-0.36 V (source-line clamp of column 5).
+The breakdown itself: the selected filament broke 1.00 us into the stress bench at tt
+and 0.82 us at ff_hot; the forward bias within 1 ns of it peaked at 0.36 and 0.37 V,
+and the largest step there was 53 ps at ff_hot.
 
 ## Time per run
 
@@ -133,9 +134,13 @@ One core beside up to seven other runs, KLU, bench runs:
 |---|---|---|---|
 | iread (three reads averaged) | tt | 12.9 min | 0.47 us |
 | stress | tt | 20.0 min | 8.6 us |
+| stress | ff_hot | 20.5 min | 8.6 us |
+| read_stress (four reads) | tt | 27.4 min | 1.66 us |
+| read_stress (four reads) | ff_hot | 25.5 min | 1.66 us |
 | macro, first program of the job | ff_hot | 11.1 min | 8.6 us |
 | macro, first program of the job | sf_cold | 11.5 min | 8.6 us |
-| macro, whole job | tt | about 0.75 us a minute (11 us in 15 min) | needs about 130 us |
+| macro, whole job | tt | 22.4 us in 30 min | needs about 130 us |
+| macro, whole job | ss_cold | stopped at 11.34 us after 14.9 min | |
 
 The whole job at tt would then take about three hours on one core, and the slow
 corners more (the slow bit needs all five pulses there), so macro_function cannot end
