@@ -5,7 +5,7 @@ adafuse access: read access, RE to valid data into one 1.2 V stdcell load, both 
 * sg13g2_inv_1 input. The address is set 20 ns before RE rises.
 * Figure: t_access_ns, from RE (pin, half of VDD) to the last DO crossing half of VDD
 * in the second read; a DO that ends the read wrong counts as never valid (1000 ns).
-* Stage delays of the second read (plan R9): t_in_ns (RE pin to RE at VMID level),
+* Stage delays of the second read: t_in_ns (RE pin to RE at VMID level),
 * t_win_ns (to the sense window of row 5), t_sense_ns (to the last sense output of row 5
 * settling), t_out_ns (last DO after the last sense output).
 * KLU: 1.7 times faster than the default solver on the whole macro (60 ns of the access deck)

@@ -1,9 +1,5 @@
-* af_bit: one antifuse bit (plan section 3). Nodes: F fuse node (antifuse gate),
-* SL column source line (antifuse source/drain), X inner node of the program stack,
-* S sense node. The filament model (models/af_filament.spice) sits beside the bit
-* at the level above, so the bit itself holds only real devices.
-* Junction areas: ad = as = W*0.34u, pd = ps = 2*(W+0.34u) (one finger).
 .subckt af_bit F SL BL WL SELH S GISO PWISO VMID VPP VSS
+* junction areas ad = as = W*0.34u, pd = ps = 2*(W+0.34u)
 * MP1a: output device of the program-current mirror (gate WL = VGL on the selected
 * row in program). W = 10 x the limiter's diode device: 1 mA at Vsg near 2 V;
 * L = 0.6u, longer than minimum, for matching with the diode device and output resistance.
@@ -20,7 +16,7 @@ XDW1b X X VSS isolbox w=26u l=3.2u
 * (SELH = VPP). Only leakage flows through it: minimum width, long for low leakage.
 XMK X SELH VMID VMID sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * MI: isolation device, isolated NMOS in the row's p-well PWISO; gate GISO = VRB in read
-* clamps F at VRB - Vtn. W/L = 11 (>= 10, plan R7) so that it passes the sense current
+* clamps F at VRB - Vtn. W/L = 11 (at least 10) so that it passes the sense current
 * with little drop at the slow cold corner.
 XMI F GISO S PWISO sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 * XAF: the antifuse, thin-oxide lv NMOS, gate F, source and drain on SL, bulk on the

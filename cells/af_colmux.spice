@@ -1,5 +1,5 @@
 .subckt af_colmux D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 LAT Q QB VMID VSS
-* --- group 0: M0 = not (R0 D0 + ... + R3 D3)
+* GROUP 0: M0 = not (R0 D0 + ... + R3 D3)
 * AOI pull-up: four parallel pairs in series; 4u each (3u gave 0.99 ns D to Q at ss_cold)
 XMPR0 M0_p0 R0 VMID VMID sg13_hv_pmos w=4u l=0.4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * pull-up pair 0, D side
@@ -32,7 +32,7 @@ XMNR2 M0_n2 R2 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps
 XMND3 M0 D3 M0_n3 VSS sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * pull-down leg 3, R
 XMNR3 M0_n3 R3 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* --- group 1: M1 = not (R4 D4 + ... + R7 D7)
+* GROUP 1: M1 = not (R4 D4 + ... + R7 D7)
 * AOI pull-up: four parallel pairs in series; 4u each (3u gave 0.99 ns D to Q at ss_cold)
 XMPR4 M1_p0 R4 VMID VMID sg13_hv_pmos w=4u l=0.4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * pull-up pair 0, D side
@@ -65,7 +65,7 @@ XMNR6 M1_n2 R6 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps
 XMND7 M1 D7 M1_n3 VSS sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * pull-down leg 3, R
 XMNR7 M1_n3 R7 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* --- group 2: M2 = not (R8 D8 + ... + R11 D11)
+* GROUP 2: M2 = not (R8 D8 + ... + R11 D11)
 * AOI pull-up: four parallel pairs in series; 4u each (3u gave 0.99 ns D to Q at ss_cold)
 XMPR8 M2_p0 R8 VMID VMID sg13_hv_pmos w=4u l=0.4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * pull-up pair 0, D side
@@ -98,7 +98,7 @@ XMNR10 M2_n2 R10 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u 
 XMND11 M2 D11 M2_n3 VSS sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * pull-down leg 3, R
 XMNR11 M2_n3 R11 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* --- group 3: M3 = not (R12 D12 + ... + R15 D15)
+* GROUP 3: M3 = not (R12 D12 + ... + R15 D15)
 * AOI pull-up: four parallel pairs in series; 4u each (3u gave 0.99 ns D to Q at ss_cold)
 XMPR12 M3_p0 R12 VMID VMID sg13_hv_pmos w=4u l=0.4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * pull-up pair 0, D side

@@ -1,9 +1,5 @@
-* af_limiter: program-current limiter and read-current bias. IREF (10 uA from the
-* bench) is mirrored x10 to 100 uA for the program mirror while LEN is high, and
-* x0.7 to 7 uA for the sense bias always. VGL, the gate voltage of the mirror's
-* diode, is carried by the selected word line to MP1a: 1 mA in the bit (ratio 10).
-* Junction areas: ad = as = W*0.34u, pd = ps = 2*(W+0.34u).
 .subckt af_limiter VGL IREF PBS LEN VPP VMID VRB VSS
+* junction areas ad = as = W*0.34u, pd = ps = 2*(W+0.34u)
 
 * L DOMAIN: REFERENCE AND MIRRORS
 * MR: reference diode, 10 uA at Vgs near 1 V; long (2 um) for matching and low Vt spread

@@ -1,18 +1,3 @@
-* af_rowdrv: the row's L-domain driver (architecture, section 4).
-* Inputs (VMID level): SEL (decoded row), PGM (program mode), SEN (read window).
-* Outputs: GISO (gate of the row's 8 isolation devices, about 100 fF),
-* PWISO (the row's isolated p-well, about 2 pF), RDENB (sense pull-up enable,
-* low = enabled), PARK (high = S held at 0).
-*   read (PGM low): GISO = VRB, PWISO = 0, RDENB = PARK = not (SEL SEN)
-*   program, SEL high: GISO = VMID, PWISO = VMID, RDENB = PARK = 0
-*   program, SEL low:  GISO = 0, PWISO = 0, RDENB = PARK = 1
-* E = not (SEL (SEN + PGM)) (OAI21) gives RDENB and PARK through two equal
-* inverter pairs. GISO has three drivers: a transmission gate from VRB (on
-* while PGM is low; PMOS n-well on VMID, since GISO rises to VMID in program),
-* a PMOS from VMID (on for PGM SEL) and an NMOS to VSS (on for PGM and not SEL).
-* Every node lies in 0..VMID (VRB <= VMID), so no device sees more than VMID.
-* Every series-stack node has a tie to its rail while the device between it
-* and the output is off. Static CMOS: no static current.
 .subckt af_rowdrv SEL PGM SEN GISO PWISO RDENB PARK VMID VRB VSS
 * PGMB = not PGM: TG NMOS gate, GN gate and ties
 XMPPB PGMB PGM VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u

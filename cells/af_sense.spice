@@ -1,15 +1,5 @@
-* af_sense: per-bit sense (plan section 6, R7). When RDENB is low, MPE and the
-* long-channel MPS pull S up with a current set by the bias PBS (af_limiter mirrors
-* it from IREF: about 7 uA, the top of the 2.5 to 7 uA window, for speed). Through the isolation
-* device MI, a programmed bit holds S near 0.4 V + I*Rfil (reads 1: OUT high); an
-* intact bit lets S rise to VMID (reads 0: OUT low). PARK high holds S at 0.
-* OUT is at VMID level; a parked sense outputs 1 (VMID).
-* PGB low (selected row in program) holds S at VMID through MPG, so that the isolation
-* device MI (gate at VMID) clamps the fuse node at VMID - Vtn when it collapses at
-* breakdown, before the source line has risen: F never falls far under the row's
-* isolated p-well (at VMID), and that well is not forward-biased by more than about Vtn.
-* Junction areas: ad = as = W*0.34u, pd = ps = 2*(W+0.34u).
 .subckt af_sense S OUT RDENB PARK PGB PBS VMID VSS
+* junction areas ad = as = W*0.34u, pd = ps = 2*(W+0.34u)
 * MPE: enable switch, minimum length (its drop is small beside MPS's)
 XMPE NE RDENB VMID VMID sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * MPS: current-limited pull-up, same W/L as the bias replica in af_limiter; L = 4 um

@@ -1,11 +1,5 @@
-* af_sldrv: source-line driver of one column. Inputs K (column selected), PGS (source
-* lines in program) and PPW (program pulse), all at VMID level.
-*  PGS low: SL tied to VSS by MSW (read).
-*  PGS high: SL held at V_SLC = VMID - 0.3 V: MHU lifts it, MCL clamps it.
-*  PGS, PPW and K high: the foot MFT sinks up to about 0.3 mA, so SL stays near 0 V
-*    while the oxide is intact; after breakdown the 1 mA lifts SL to the clamp.
-* Junction areas: ad = as = W*0.34u, pd = ps = 2*(W+0.34u).
 .subckt af_sldrv SL K PGS PPW VMID VRB VSS
+* junction areas ad = as = W*0.34u, pd = ps = 2*(W+0.34u)
 
 * LOGIC: PGSB = !PGS, N1 = !(PPW & K), HOLDB = !(PGS & N1)
 XMPI1 PGSB PGS VMID VMID sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -1,8 +1,5 @@
-* af_vppdet: program-level detector. PLV (0 or VMID) is high while VPP - VMID is
-* above about 2 V; at the read level (VPP = VMID) it is low and the block draws
-* leakage only, since its H-domain part then has no voltage across it.
-* Junction areas: ad = as = W*0.34u, pd = ps = 2*(W+0.34u).
 .subckt af_vppdet PLV VPP VMID VRB VSS
+* junction areas ad = as = W*0.34u, pd = ps = 2*(W+0.34u)
 
 * H DOMAIN: THRESHOLD
 * A PMOS diode from VPP and the gate of MNT: N2 falls once VPP - VMID passes

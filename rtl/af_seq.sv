@@ -1,26 +1,9 @@
-// af_seq: program-and-verify sequencer of the adafuse antifuse OTP macro.
+// Program-and-verify sequencer of the adafuse antifuse OTP macro.
 //
-// Plan: adafuse architecture, section 4 (mode entry: PGM high at read level,
-// VPP_REQ, PP, VPP back to read level, PGM low) and section 6 (sequencer:
-// one pulse plus up to four retries, each doubling the width: P, 2P, 4P, 8P,
-// 16P, then FAIL).
+// Each attempt k pulses for P << k cycles, then reads the bit back; after
+// MAX_RETRY retries it fails. Every pin output is a flip-flop output.
 //
-// One bit per request. Per attempt k (k = 0 .. MAX_RETRY):
-//   SETUP  pgm = 1, a/c = the bit, VPP still at read level, T_SETUP cycles
-//   VUP    vpp_req = 1, counted wait of T_VPP_UP cycles (supply ramps)
-//   PULSE  pp = 1 for P << k cycles
-//   PPOFF  pp = 0 for one cycle, VPP still at program level
-//   VDN    vpp_req = 0, counted wait of T_VPP_DOWN cycles (supply falls)
-//   REC    pgm = 0, re = 0 for T_REC cycles (macro back in read mode)
-//   READ   re = 1, a = row, T_READ cycles; dout sampled at the edge that
-//          ends READ (T_READ cycles after re rose), re falls at that edge
-//   then   dout[col] = 1 -> done; else k < MAX_RETRY -> REC again with
-//          pgm = 0 (re low for T_REC cycles), then SETUP; else fail.
-// Every pin output is a flip-flop output: no glitch reaches the macro.
-// done and fail hold high from the end of a request until the next start.
-//
-// Reset (synchronous, active low) and the orderly exit
-// -----------------------------------------------------
+// RESET AND THE ORDERLY EXIT
 // A reset that lands while VPP may be high must not release PGM or change
 // A/C at once. So every reset edge clears pp, vpp_req, re, done, fail and
 // puts the FSM in EXIT; pgm, a and c are held, and cleared only after

@@ -160,5 +160,5 @@ edges and the replica's window) stays open in `signoff/pending`.
   figures (product code, tests in `tests/test_stress.py`).
 - `signoff/adafuse.toml` (includes the locked `signoff/adafuse.limits.toml`),
   `signoff/pending`.
-- `doc/design_review.rst`: the review table (failing case, severity, fix, test or run);
+- `doc/blocks.rst`: how each block works; `doc/design_review.rst`: the review table (failing case, severity, fix, test or run);
   `doc/failures.rst`: each design failure met, its cause and fix.
