@@ -71,12 +71,12 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
      - Selected well forward-biases its fuse nodes as SL drops at exit
      - serious
      - af_mode: PGS rises before and falls after PGW by a real delay (14 to 42 ns, at least four well fall times)
-     - mode bench tau_exit_ns (row mode_exit_delay) at five corners; stress fwd_max_v pending
+     - mode bench tau_exit_ns (row mode_exit_delay) at five corners; stress fwd_max_v 0.81 V at tt, in the power-up, not at mode exit (bench run, pending)
    * - R12
      - VMID latches power before VDD, row 0 enters program
      - serious
      - VDD-good detector in af_mode holds every mode line low
-     - mode bench powerup_glitch_v 0.04 to 0.07 V (row mode_powerup); read_stress pending
+     - mode bench powerup_glitch_v 0.04 to 0.07 V (row mode_powerup); read_stress intact oxide 3.18 V at tt and 3.55 V at ff_hot in the power-up (bench runs, pending)
    * - R13
      - Limiter reference at read level drags unselected word lines
      - serious
@@ -91,7 +91,7 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
      - X - F near 3.44 V at breakdown
      - serious
      - GISO and S at VMID, MI follows, well junction clamps
-     - stress x_minus_f_max_v and fwd_bd_max_v; pending
+     - stress x_minus_f_max_v 3.95 V at tt, 4.02 V at ff_hot (missed, pending); fwd_bd_max_v 0.36 and 0.37 V (bench runs)
    * - R16
      - Filament model leaks 172 nA at 125 C
      - serious
@@ -121,7 +121,7 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
      - Milliampere GISO bias makes MI a second program path
      - serious
      - GISO stays at VMID
-     - stress bench pending
+     - stress bench at tt and ff_hot: unselected oxide 3.82 and 3.79 V (bench runs); worst hv device MI of the reset-cut bit (pending)
    * - R22
      - CI budget did not bound the longest run
      - serious
@@ -131,7 +131,7 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
      - Intact oxide 3.3 V after PGM falls
      - serious
      - array leaves program once PLV falls, while PGM is high (af_mode latch)
-     - mode bench exit_after_plv_ns about 1 ns; read_stress from PGM fall pending
+     - mode bench exit_after_plv_ns about 1 ns; read_stress from PGM fall 1.07 V at tt and 1.22 V at ff_hot (bench runs)
    * - R24
      - Bit-line driver drop outside the mirror
      - serious
@@ -146,4 +146,4 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
      - Reset in the middle of a pulse
      - serious
      - af_seq drops PP and VPP_REQ, holds PGM, A and C for T_VPP_DOWN
-     - tests/rtl/tb_af_seq.sv; stress bench's second program; pending
+     - tests/rtl/tb_af_seq.sv; stress bench's second program: 4.02 V on MI of the cut bit at tt (program_hv_stress missed, pending)
