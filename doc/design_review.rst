@@ -41,7 +41,7 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
      - No headroom for 1 mA through four PMOS
      - serious
      - path of bit-line driver, MP1a, MP1b only
-     - program bench ifuse_ma 0.92 / 0.91 mA at tt, 0.97 / 0.96 mA at ff_hot (scratch); pending at the slow corners
+     - program bench ifuse_ma 0.854 to 0.967 mA at tt, ff_hot, sf_cold and fs_hot (CI run); no breakdown at ss_cold (pending)
    * - R6
      - Crossing PMOS with its n-well on VPP
      - serious
@@ -136,7 +136,7 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
      - Bit-line driver drop outside the mirror
      - serious
      - one-tenth replicas of driver and column wire in the mirror's diode
-     - program bench ifuse_ma (scratch, tt and ff_hot)
+     - program bench ifuse_ma (CI run, four corners)
    * - R25
      - Replica window without margin
      - minor

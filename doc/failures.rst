@@ -204,7 +204,7 @@ whole circuit; later ones from the mends of the program path.
    delay node, the detector's nodes and the supply ramp pass their thresholds, with a
    breakdown guard on the 16 bits that the macro bench programs. Each corner then runs
    past its first program pulse.
-34. **The whole macro stopped at a pin edge after long quiet steps** (macro
+34. **Open: the whole macro stopped at a pin edge after long quiet steps** (macro
    bench, same runs): at ff_hot exactly on the PGM pin's edge at 1.22 us, at sf_cold
    on the edge of PGM falling at 7.92 us, at tt at 8.12 us, after 7 to 9 ns steps with
    the circuit quiet. ngspice fails at every step size from the edge on, as when a
@@ -212,7 +212,10 @@ whole circuit; later ones from the mends of the program path.
    in place of the bench's 1e-3 stopped at the same instant, and 1 ns edges on the
    bench's pin drivers only moved the stop (ff_hot 8.42 us). Fix: a 2 ns step cap in
    place of 9 ns; ff_hot and sf_cold then ran through the first program (8.6 us), and
-   tt past 22 us. Open: ss_cold still stopped at 11.34 us, in the second program.
+   tt to 31.9 us. Open: the runs still stop at later self-timed events, with no
+   convergent step: tt at 31.92 us, in its fourth program, after 46.6 minutes (bench
+   run outside signoff); ss_cold at 11.34 us, in the second program; ff_hot at 8.68 us,
+   as the verify read of the first bit began (CI run).
 35. **The stress bench printed no dt_bd_ps**: its `max` of one vector met a
    two-argument function of that name. Fix: `vecmax`.
 36. **Open: intact oxide over its read limit in the power-up** (read_stress, tt and

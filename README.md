@@ -96,57 +96,67 @@ builds the logic and runs `signoff run` on each configuration in `signoff/`.
 ## Results
 
 Every figure is from schematic netlists (estimated wire loads; nothing is drawn yet)
-and names its run. "CI run" is the last full `.ci/run` on a clean clone before the
-mends below (same cells but for af_mode's delay inverter); "bench run" is the deck run
-outside signoff, with the corner header that signoff writes, on one core beside up to
-seven other runs, on the cells and decks as committed. A row marked pending is in
-`signoff/pending` with its reason.
+and names its run. "CI run" is a full `.ci/run` of these cells and decks on a clean
+clone with an empty HOME (it ended `SIGNOFF OPEN` in 72.5 minutes on 8 cores, with
+one macro run outside signoff beside it; later commits touch comments, documents and
+pending reasons only); "bench run" is a deck run outside signoff with the corner
+header that signoff writes, on one core beside up to seven other runs. A row marked
+pending is in `signoff/pending` with its reason.
 
-| row | limit | figure | run | state |
-|---|---|---|---|---|
-| read_access, RE to DO into one stdcell input | <= 20 ns | 9.36 to 13.06 ns over the five corners | access, CI run | met |
-| read_access_10ns (stretch) | <= 10 ns | 13.06 ns at fs_hot | access, CI run | missed at fs_hot |
-| read1_20k, read1_50k (stretch), wrong bits | 0 | 0 at every corner | read1, CI run | met |
-| read1_20k_mismatch, 20 samples at tt and sf_cold | 0 | 0 in every sample | read1, CI run | met |
-| read0_leak, wrong bits | 0 | 0 at every corner | read0, CI run | met |
-| read0_leak_mismatch, 20 samples | 0 | 0 in every sample | read0, CI run | met |
-| powerdown_leakage | <= 2 uA | met at every corner | leak, CI run | met |
-| read_supply_current (tt, reads 3 to 5) | <= 200 uA | 101.6 uA | iread, bench run at tt | met |
-| program_hv_stress | <= 3.63 V | 4.02 V at tt, MI of bit (10, 3), drain to bulk, 8.07 us (its program cut by a reset); 4.19 V at ff_hot, a column-decoder NMOS, 7.00 us | stress, bench runs at tt and ff_hot | pending |
-| program_unselected_oxide | <= 4.8 V | 3.82 V at tt, 3.79 V at ff_hot | stress, bench runs at tt and ff_hot | met at both |
-| stress_forward_bias (own row) | <= 0.3 V | 0.81 V at tt, MK of bit (15, 2), bulk to drain, 25.6 ns (power-up); 0.79 V at ff_hot, 55.7 ns | stress, bench runs at tt and ff_hot | pending |
-| stress_x_minus_f (own row) | <= 3.5 V | 3.95 V at tt, 4.02 V at ff_hot, 6.1 us (supply falling after the pulse) | stress, bench runs at tt and ff_hot | pending |
-| read_intact_oxide | <= 1.5 V | 3.18 V at tt, 3.55 V at ff_hot, in the power-up (55 to 60 ns); 1.07 and 1.22 V from PGM fall on | read_stress, bench runs at tt and ff_hot | pending |
-| program_current | 0.8..1.2 mA | no breakdown at ss_cold and fs_hot | program, CI run | pending |
-| macro_function_tt, macro_function | 0 wrong bits | no corner ends within CI | macro | pending |
-| mode_order, mode_exit_delay, mode_powerup (own rows) | | 0 errors, 21.8 ns exit delay at tt | mode, bench run at tt | met at tt; CI run met all five on the Schmitt trigger |
-| filament_intact (own row) | <= 1 nA | 6.6 pA | filament, bench run | met |
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run | state |
+|---|---|---|---|---|---|---|---|---|
+| read_access | <= 20 ns | 9.84 | 10.86 | 9.98 | 9.36 | 13.06 | access, CI run | met |
+| read_access_10ns (stretch) | <= 10 ns | 9.84 | 10.86 | 9.98 | 9.36 | 13.06 | access, CI run | missed at ss_cold, fs_hot |
+| read1_20k, read1_50k (stretch), wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read1, CI run | met |
+| read1_20k_mismatch, 20 samples | 0 | 0 in every sample | | | 0 in every sample | | read1, CI run | met |
+| read0_leak at 125 C, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read0, CI run | met |
+| read0_leak_mismatch, 20 samples | 0 | 0 in every sample | | | | 0 in every sample | read0, CI run | met |
+| powerdown_leakage, 3.6 V, 125 C | <= 2 uA | | | 1.44 (worst) | | | leak, CI run | met, 1.07 to 1.44 over the corners |
+| read_supply_current (reads 3 to 5) | <= 200 uA | 101.6 | | | | | iread, CI run | met |
+| program_hv_stress | <= 3.63 V | 4.02 | - | 4.19 | 4.24 | - | stress, CI run | pending |
+| program_unselected_oxide | <= 4.8 V | 3.82 | - | 3.79 | 3.90 | - | stress, CI run | pending (no value at ss_cold, fs_hot) |
+| read_intact_oxide | <= 1.5 V | 3.18 | 2.19 | 3.55 | 3.36 | 2.65 | read_stress, CI run | pending (power-up) |
+| program_current, 300 ohm / 1 kOhm | 0.8..1.2 mA | - / 0.907 | - | 0.967 / 0.958 | 0.870 / 0.854 | 0.954 / 0.939 | program, CI run | pending (no breakdown at ss_cold) |
+| program_neighbour_margin (own row) | >= 0 V | 0.250 | - | 0.131 | 0.303 | 0.122 | program, CI run | pending |
+| stress_forward_bias (own row) | <= 0.3 V | 0.81 | - | 0.79 | 0.88 | - | stress, CI run | pending |
+| stress_x_minus_f (own row) | <= 3.5 V | 3.95 | 2.93 | 4.02 | 4.17 | 2.55 | stress, CI run | pending |
+| macro_function_tt, macro_function | 0 wrong bits | - | - | - | - | - | macro, CI run | pending |
+| mode_order, wrong levels | 0 | 0 | 0 | 0 | 0 | 0 | mode, CI run | met |
+| mode_exit_delay | >= 6.3 ns | 21.8 | 37.1 | 12.5 | 23.0 | 20.7 | mode, CI run | met |
+| mode_powerup | <= 0.5 V | 0.057 | 0.071 | 0.055 | 0.063 | 0.042 | mode, CI run | met |
+| filament_intact | <= 1 nA | | | 0.0069 (worst) | | | filament, CI run | met |
 
-The breakdown itself: the selected filament broke 1.00 us into the stress bench at tt
-and 0.82 us at ff_hot; the forward bias within 1 ns of it peaked at 0.36 and 0.37 V,
-and the largest step there was 53 ps at ff_hot.
+A dash is a run with no value: at ss_cold the oxide never broke in the program and
+stress benches, the stress bench at fs_hot stopped at the onset of breakdown
+(0.817 us), and the 300 ohm program run at tt stopped as the oxide broke (1.003 us).
+The worst device and instant of each miss are in `signoff/pending`; every read_stress
+miss lies 55 to 67 ns into the power-up, and from PGM fall on the intact oxide stays
+at 1.07 V (tt) and 1.22 V (ff_hot) in bench runs.
 
 ## Time per run
 
-One core beside up to seven other runs, KLU, bench runs:
+CI run, one core a run, eight at once (minutes):
 
-| bench | corner | wall time | simulated |
-|---|---|---|---|
-| iread (three reads averaged) | tt | 12.9 min | 0.47 us |
-| stress | tt | 20.0 min | 8.6 us |
-| stress | ff_hot | 20.5 min | 8.6 us |
-| read_stress (four reads) | tt | 27.4 min | 1.66 us |
-| read_stress (four reads) | ff_hot | 25.5 min | 1.66 us |
-| macro, first program of the job | ff_hot | 11.1 min | 8.6 us |
-| macro, first program of the job | sf_cold | 11.5 min | 8.6 us |
-| macro, whole job | tt | 22.4 us in 30 min | needs about 130 us |
-| macro, whole job | ss_cold | stopped at 11.34 us after 14.9 min | |
+| bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | `minutes` |
+|---|---|---|---|---|---|---|
+| access | 13.3 | 14.2 | 12.8 | 12.1 | 10.2 | 30 |
+| stress | 20.4 | 20.6 | 19.5 | 21.7 | 8.4 (stopped) | 35 |
+| read_stress | 24.2 | 26.1 | 22.8 | 25.8 | 20.8 | 35 |
+| program | 3.5 | 3.8 | 3.6 | 4.6 | 3.5 | 25 |
+| leak | 2.8 | 2.8 | 3.5 | 2.6 | 3.9 | 20 |
+| iread | 13.3 | | | | | 30 |
+| macro | 20 (cut) | 18.7 (stopped at 11.34 us) | 17.0 (stopped at 8.68 us) | 20 (cut) | 20 (cut) | 20 |
 
-The whole job at tt would then take about three hours on one core, and the slow
-corners more (the slow bit needs all five pulses there), so macro_function cannot end
-within the two hours of CI at any corner. In CI the macro bench is cut at 20 minutes.
-Cutting its cost (the reads: about 800 time points and two minutes each, at the RE
-edges and the replica's window) stays open in `signoff/pending`.
+read0 and read1 take about 1 minute a run (45 runs each with the samples), mode
+0.2 minutes, filament under a second.
+
+The whole macro at tt, a bench run on one core beside CI: 31.92 us of the job in
+46.6 minutes (four programs begun), then no convergent step. The job needs about
+130 us at tt, so at that pace it would take about three hours on one core, and the
+slow corners more (the slow bit needs all five pulses there): macro_function cannot
+end within the two hours of CI at any corner, and the macro bench is cut at 20
+minutes. Cutting its cost (the reads: about 800 time points and two minutes each, at
+the RE edges and the replica's window) stays open in `signoff/pending`.
 
 ## Files
 
