@@ -223,3 +223,10 @@ whole circuit; later ones from the mends of the program path.
    60 ns into the bench's power-up, where every supply ramps from 0 V in 50 ns. From the
    program exit on, through the reads, the oxide stays at 1.07 and 1.22 V. Cause not
    yet traced; listed in signoff/pending.
+37. **Open: no convergent step at the onset of breakdown** (CI run): the program
+   bench's 300 ohm run at tt stopped at 1.003 us, and the stress bench at fs_hot at
+   0.817 us, each as its selected oxide broke, in spite of the breakdown guard on the
+   damage node. Listed in signoff/pending under program_current and the stress rows.
+38. **Open: no breakdown at ss_cold** (program and stress benches, CI run): the oxide
+   of the selected bit never broke, so every program figure there has no value; at
+   fs_hot the buffered bit-line driver cured the same failure.
