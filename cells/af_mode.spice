@@ -133,8 +133,8 @@ XMDRN DRB PGMA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps
 XRD DRB RC VSS rhigh w=0.5u l=45u
 * capacitor to VMID, not ground: RC then follows VMID at power-up and D starts low
 XCD VMID RC cap_cmim w=12u l=12u
-* plain inverter on the slow RC node, no feedback: a regenerative snap here at the end of a
-* long quiet step in the whole macro found no convergent time step
+* plain inverter on the slow RC node, no feedback: the Schmitt trigger's regenerative snap
+* had stopped the mode bench at sf_cold
 * MSN1: long, so the crowbar current of the 20 ns ramp stays small
 XMSN1 SO RC VSS VSS sg13_hv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * MSP1: long, 2:1 to the NMOS

@@ -198,9 +198,10 @@ whole circuit; later ones from the mends of the program path.
    once every well diode was taken out). Cause: steps of 1.5 to 9 ns across events that
    no source marks: the end of af_mode's delay (tt, 1.248 us, 27 ns after PGM rose),
    the program-level detector's switching as VPP rises and falls (sf_cold 1.48 us,
-   tt 7.51 us), and the supply ramp (sf_cold, 9 ns). Fix: the delay's Schmitt trigger
-   became a plain inverter (its regenerative snap had stopped the mode bench at sf_cold
-   before), and the decks of the whole macro include a step guard that loads nothing and cuts the step while the
+   tt 7.51 us), and the supply ramp (sf_cold, 9 ns). The delay's Schmitt trigger became
+   a plain inverter (its regenerative snap had stopped the mode bench at sf_cold
+   before), but that alone left the stop at the same instant. Fix: the decks of the
+   whole macro include a step guard that loads nothing and cuts the step while the
    delay node, the detector's nodes and the supply ramp pass their thresholds, with a
    breakdown guard on the 16 bits that the macro bench programs. Each corner then runs
    past its first program pulse.
