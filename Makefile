@@ -23,8 +23,11 @@ pytest: deps
 
 test: pytest rtl-test
 
+# the macro bench's own time limit cuts the job in CI; here it may run four hours
 main: rtl
-	$(SIGNOFF) sim $(CONFIG) macro --corner tt
+	mkdir -p build
+	awk '/^name = "macro"$$/ { bench = 1 } bench && /^minutes = / { print "minutes = 240"; bench = 0; next } { print }' $(CONFIG) > build/main.toml
+	$(SIGNOFF) sim build/main.toml macro --corner tt
 
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -29,10 +29,8 @@ Bvmid vmids 0 V = {vread}*v(pwr) + ({vmid_ratio}*{vpp_prog} - {vread})*v(fq)
 Rvmid vmids vmid 1
 
 * CLOCK AND RESET
-* Cap ngspice's step at 2 ns. It must stay under one unit of the logic's time (10 ns),
-* since d_cosim cannot undo a step in which the logic ran; at 9 ns the first step after
-* a pin edge that followed quiet time found no convergent step (ff_hot, sf_cold, tt).
-* The clock is digital and never reaches the macro.
+* Cap ngspice's step at 9 ns, under one unit of the logic's time (10 ns): d_cosim cannot
+* undo a step in which the logic ran. The clock is digital and never reaches the macro.
 * kick toggles 12 ns after each clock edge so that Icarus runs every edge; DO and the
 * reset reach the logic through flip-flops clocked 80 ns after each rising edge.
 Vosc cntl 0 0.5
@@ -73,11 +71,61 @@ ajob [d_kick d_clk d_rst d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0]
 
 * PINS
 * 1.2 V, 200 ps edges, then a kit buffer a pin
-about [d_a3 d_a2 d_a1 d_a0 d_c2 d_c1 d_c0 d_re d_pgm d_pp d_vreq d_strobe]
+about [e_a3 e_a2 e_a1 e_a0 e_c2 e_c1 e_c0 e_re e_pgm e_pp e_vreq e_strobe]
 +     [a3_d a2_d a1_d a0_d c2_d c1_d c0_d re_d pgm_d pp_d vreq_d strobe] dac12
 abstat [d_fin d_failany d_fc4 d_fc3 d_fc2 d_fc1 d_fc0] [fin failany fc4 fc3 fc2 fc1 fc0] dac12
 .model dac12 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-12
 +                       t_rise=200p t_fall=200p)
+
+* PIN GUARD
+* Delay every pin 20 ns behind the logic and hold the step near 1 ns from 20 ns before each
+* pin edge to 40 ns after it, so that the 9 ns steps of quiet time never meet an edge: the
+* first step after such an edge found no convergent point (ff_hot, sf_cold, tt). The pins
+* now change 45 to 54 ns after the clock edge, still 26 ns before DO is sampled.
+ade_a3 d_a3 e_a3 pindelay
+ade_a2 d_a2 e_a2 pindelay
+ade_a1 d_a1 e_a1 pindelay
+ade_a0 d_a0 e_a0 pindelay
+ade_c2 d_c2 e_c2 pindelay
+ade_c1 d_c1 e_c1 pindelay
+ade_c0 d_c0 e_c0 pindelay
+ade_re d_re e_re pindelay
+ade_pgm d_pgm e_pgm pindelay
+ade_pp d_pp e_pp pindelay
+ade_vreq d_vreq e_vreq pindelay
+ade_strobe d_strobe e_strobe pindelay
+adf_a3 e_a3 f_a3 pinhold
+adf_a2 e_a2 f_a2 pinhold
+adf_a1 e_a1 f_a1 pinhold
+adf_a0 e_a0 f_a0 pinhold
+adf_c2 e_c2 f_c2 pinhold
+adf_c1 e_c1 f_c1 pinhold
+adf_c0 e_c0 f_c0 pinhold
+adf_re e_re f_re pinhold
+adf_pgm e_pgm f_pgm pinhold
+adf_pp e_pp f_pp pinhold
+adf_vreq e_vreq f_vreq pinhold
+adf_strobe e_strobe f_strobe pinhold
+adx_a3 [d_a3 f_a3] x_a3 xor0
+adx_a2 [d_a2 f_a2] x_a2 xor0
+adx_a1 [d_a1 f_a1] x_a1 xor0
+adx_a0 [d_a0 f_a0] x_a0 xor0
+adx_c2 [d_c2 f_c2] x_c2 xor0
+adx_c1 [d_c1 f_c1] x_c1 xor0
+adx_c0 [d_c0 f_c0] x_c0 xor0
+adx_re [d_re f_re] x_re xor0
+adx_pgm [d_pgm f_pgm] x_pgm xor0
+adx_pp [d_pp f_pp] x_pp xor0
+adx_vreq [d_vreq f_vreq] x_vreq xor0
+adx_strobe [d_strobe f_strobe] x_strobe xor0
+adchg [x_a3 x_a2 x_a1 x_a0 x_c2 x_c1 x_c0 x_re x_pgm x_pp x_vreq x_strobe] pin_moving or0
+adgw [pin_moving] [gw] dac12
+.model pindelay d_buffer(rise_delay=20n fall_delay=20n)
+.model pinhold d_buffer(rise_delay=40n fall_delay=40n)
+.model xor0 d_xor(rise_delay=1e-12 fall_delay=1e-12)
+.model or0 d_or(rise_delay=1e-12 fall_delay=1e-12)
+Bpin pg 0 V = v(gw)/{vdd}*sin(1.5708e8*time)
+Cpin pg 0 1p
 xba3 a3 a3_d vdd 0 sg13g2_buf_1
 xba2 a2 a2_d vdd 0 sg13g2_buf_1
 xba1 a1 a1_d vdd 0 sg13g2_buf_1
@@ -92,19 +140,6 @@ xbvreq vpp_req vreq_d vdd 0 sg13g2_buf_1
 
 .include benches/step_guard.inc
 
-* BREAKDOWN GUARD
-* the damage of each of the 16 bits to be programmed, steeply near 1 into 1 nF, cuts the
-* step at the onset of its breakdown, whenever the pulse brings it (as the program bench)
-Bgd gd 0 V = exp(40*(min(v(xdut.xarr.xr0.xf0.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr1.xf1.dmg), 1.2) - 1))
-+ + exp(40*(min(v(xdut.xarr.xr2.xf2.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr3.xf3.dmg), 1.2) - 1))
-+ + exp(40*(min(v(xdut.xarr.xr4.xf4.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr5.xf5.dmg), 1.2) - 1))
-+ + exp(40*(min(v(xdut.xarr.xr6.xf6.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr7.xf7.dmg), 1.2) - 1))
-+ + exp(40*(min(v(xdut.xarr.xr8.xf0.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr9.xf1.dmg), 1.2) - 1))
-+ + exp(40*(min(v(xdut.xarr.xr10.xf2.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr11.xf3.dmg), 1.2) - 1))
-+ + exp(40*(min(v(xdut.xarr.xr12.xf4.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr13.xf5.dmg), 1.2) - 1))
-+ + exp(40*(min(v(xdut.xarr.xr14.xf6.dmg), 1.2) - 1)) + exp(40*(min(v(xdut.xarr.xr15.xf7.dmg), 1.2) - 1))
-Cgd gd 0 1n
-
 * MACRO
 * every bit intact; bit (3, 3) breaks 35 times slower, so that it needs a second pulse
 XDUT a0 a1 a2 a3 c0 c1 c2 re pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
@@ -113,7 +148,7 @@ XDUT a0 a1 a2 a3 c0 c1 c2 re pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid
 .control
 save v(vdd) v(strobe) v(fin) v(failany) v(fc4) v(fc3) v(fc2) v(fc1) v(fc0) v(do0) v(do1) v(do2) v(do3) v(do4) v(do5) v(do6) v(do7) v(pp) v(vpp) v(pgm) v(re)
 stop when v(fin) > 0.6
-tran 0.1n 300u 0 2n
+tran 0.1n 300u 0 9n
 let vh = 0.5*v(vdd)[length(time)-1]
 
 * BIT MAP

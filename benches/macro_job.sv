@@ -1,67 +1,10 @@
-// macro_job: bench logic (not product) for the whole-macro ngspice run.
-// It runs inside ngspice through the d_cosim code model (Icarus, ivlng).
-//
-// After reset it programs 16 bits one after another with af_seq (row r,
-// column r mod 8, r = 0 .. 15), then reads all 16 rows one after another:
-// a = row is set while RE is low, RE is held high for T_READ cycles, and at
-// the edge that ends the read (T_READ cycles after RE rose, the same moment
-// af_seq samples DO in its verify read) RE falls and `strobe` rises for one
-// cycle; the deck samples DO at the rising edge of strobe. RE stays low for
-// T_RGAP cycles between reads. Then `finished` rises and stays high.
-//
-// It also samples DO itself at each strobe edge and counts the bits that
-// differ from the expected pattern (row r: only bit r mod 8 set); an
-// unknown DO bit (adc_bridge gives X between its thresholds) counts as an
-// error.
-//
-// In the whole-macro deck DO and rst_n reach the logic through XSPICE
-// flip-flops clocked 80 ns after each rising clock edge, so the logic's
-// inputs change only at known moments: what af_seq and the read logic take
-// as DO at a rising edge is what the pins held 20 ns before it (RE rose at
-// most 35 ns after the previous rising edge).
-//
-// Defaults are for a 20 ns clock: P = 25 cycles (500 ns first pulse, then 1,
-// 2, 4, 8 us), T_VPP_UP = T_VPP_DOWN = 15 cycles (300 ns), T_SETUP = 3,
-// T_READ = 2 (40 ns from RE to the sample), T_RGAP = 2. The d_cosim top below
-// sets them for the 10 MHz clock of the whole-macro run (same times).
-//
-// Power-up: af_seq needs rst_n low for at least T_VPP_DOWN + 1 = 16 clock
-// cycles before all its outputs are known (see af_seq); the deck holds
-// rst_n low for longer than that.
-//
-// d_cosim wrapper: one input vector, one output vector. ivlng maps the
-// vector ports MSB first: element 0 of the d_cosim instance's input list is
-// din[10], element 0 of its output list is dout[27]. Bit order:
-//   din[10]     kick      (no logic; see below)
-//   din[9]      clk
-//   din[8]      rst_n
-//   din[7:0]    do[7:0]   (the macro's DO, addressed row)
-//   dout[27:24] a[3:0]
-//   dout[23:21] c[2:0]
-//   dout[20]    re
-//   dout[19]    pgm
-//   dout[18]    pp
-//   dout[17]    vpp_req
-//   dout[16]    strobe    (one cycle; its rising edge is the DO sample moment)
-//   dout[15]    finished
-//   dout[14]    fail_any  (some bit failed after all retries)
-//   dout[13]    err_any   (some bit read back wrong in the read phase)
-//   dout[12:8]  fail_cnt[4:0]  (bits that failed to program, 0 .. 16)
-//   dout[7:0]   err_cnt[7:0]   (bits read wrong in the read phase, 0 .. 128)
+// Whole-macro job: af_seq programs 16 bits, then the job reads all 16 rows back.
 
-// Time unit 10 ns, and no finer precision anywhere in the build (af_seq has no
-// `timescale of its own and takes this one). ivlng, d_cosim's Icarus shim,
-// moves Icarus on in whole units of the precision, and only when an input
-// changes; it prints "Error: time reversal" when ngspice, after a time step in
-// which the logic ran, rejects that step and goes back by more than one unit
-// (the logic cannot be rolled back). The whole-macro deck caps ngspice's step
-// below 10 ns, so no retried step goes back further than one unit. Its clock
-// edges sit 5.1 ns past the 10 ns grid: Icarus takes each edge at the grid
-// point before it, but runs the logic only once a later input moves it on by
-// a unit, so the deck toggles `kick` 12 ns after every clock edge. Outputs
-// then reach the analog side 25 to 34 ns after the rising edge that made
-// them (d_cosim's output delay, 25 ns, counted from the end of the time step
-// in which the edge was taken).
+// Keep the unit at 10 ns with no finer precision (af_seq takes this one): ivlng, d_cosim's
+// Icarus shim, moves Icarus on in whole units only when an input changes, and reports a
+// time reversal when ngspice rejects a step in which the logic ran. The deck's clock
+// edges sit 5.1 ns past the grid and it toggles `kick` 12 ns after each, so that Icarus
+// runs every edge; outputs leave d_cosim 25 to 34 ns after the edge that made them.
 `timescale 10ns / 10ns
 
 module macro_job #(
@@ -91,7 +34,7 @@ module macro_job #(
     output logic [7:0] err_cnt
 );
 
-    // ---- the sequencer ----
+    // SEQUENCER
     logic       s_start;
     logic [3:0] s_row;
     logic [2:0] s_col;
@@ -107,7 +50,7 @@ module macro_job #(
         .a(s_a), .c(s_c), .re(s_re), .pgm(s_pgm), .pp(s_pp), .vpp_req(s_vpp_req),
         .busy(s_busy), .done(s_done), .fail(s_fail), .rdata(s_rdata), .npulse(s_npulse));
 
-    // ---- the job ----
+    // JOB
     typedef enum logic [2:0] {
         J_WAITSEQ = 3'd0,   // after reset: wait for the sequencer's orderly exit
         J_START   = 3'd1,   // one-cycle start of bit r
@@ -234,7 +177,9 @@ module macro_job #(
 
 endmodule
 
-// The d_cosim top: one input vector, one output vector (bit order above).
+// ivlng maps the vectors MSB first: din = {kick, clk, rst_n, do[7:0]}, and dout as assigned
+// at the end. DO and rst_n reach the logic through flip-flops clocked 80 ns after each
+// rising edge, so the logic takes what the pins held 20 ns before the edge.
 module macro_job_cosim (
     input  wire [10:0] din,
     output wire [27:0] dout

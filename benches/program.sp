@@ -66,14 +66,6 @@ XLIM vgl iref pbs len vpp vmid vrbias 0 af_limiter
 XDET plv vpp vmid vrbias 0 af_vppdet
 CPLV plv 0 5f
 
-* STEP GUARD
-* A long step across the onset of breakdown diverged (ff_hot, 3 ns before the filament
-* formed). Bgd follows the selected filament's damage steeply near 1, and the truncation
-* error of its 1 nF load shortens the step there, at whatever time the corner breaks
-* the oxide; it is not connected to the circuit.
-Bgd gd 0 V = exp(40*(min(v(xr5.xf5.dmg), 1.2) - 1))
-Cgd gd 0 1n
-
 * ROWS
 XR5 sel5 pgw unk bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7
 + d5_0 d5_1 d5_2 d5_3 d5_4 d5_5 d5_6 d5_7 vgl pbs vpp vmid vrbias 0 af_row

@@ -1,42 +1,4 @@
 #!/usr/bin/env python3
-"""Stress figures of an adafuse run, from its ngspice netlist and raw file.
-
-The specification's stress rows (program: hv devices at most 3.63 V between
-any two of their four terminals, unselected antifuse oxide at most 4.8 V;
-read: intact antifuse oxide at most 1.5 V) are judged on the figures that this
-script prints after a bench has run:
-
-    hv_max_v        = max over t, hv devices, terminal pairs (a, b) of |V(a) - V(b)|
-    unsel_ox_max_v  = max over t, unselected antifuses of Vox
-    intact_ox_max_v = max over t, antifuses whose filament state lat(t) < 0.5, of Vox
-    fwd_max_v       = max over t, hv devices of the bulk junction's forward bias:
-                      nmos: max(Vb - Vs, Vb - Vd); pmos: max(Vs - Vb, Vd - Vb)
-                      (signed: negative means every junction stayed reverse biased);
-                      with --breakdown-settle S, the S seconds after each
-                      filament's breakdown are left out and judged apart as
-                      fwd_bd_max_v
-
-with Vox = max(|Vg - Vd|, |Vg - Vs|, |Vg - Vb|) of the antifuse (the
-sg13_lv_nmos inside the bit cell, af_bit by default).
-
-Each figure prints two lines:
-
-    hv_max_v = 3.512000
-    worst: device xmacro.x1.xm3 terminals d-s at 1.234000e-06 s
-
-The first terminal of a pair is the higher one at that time. The worst line
-holds no '=' so that the sign-off tool reads only the figure.
-
-Node names follow ngspice: a top-level net n is 'n'; a net n inside instance
-x1 inside instance x2 is 'x2.x1.n'; a port takes the net connected to it one
-level above; a .global net keeps its own name; '0' is ground (0 V). Every
-other node must be in the raw file: a missing one is an error, never 0 V.
-
-Any error (missing file, line not understood, unknown subcircuit, garbled or
-truncated raw file, no device, empty time) prints 'stress.py: error: ...' on
-stderr and exits with status 2.
-"""
-
 import argparse
 import fnmatch
 import os

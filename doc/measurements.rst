@@ -1,0 +1,32 @@
+Stress figures
+==============
+
+``scripts/stress.py`` reads a bench's ngspice netlist and raw file after the run and
+prints the figures of the stress rows. Each figure is a maximum over every time point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - what it takes the maximum of
+   * - ``hv_max_v``
+     - ``|V(a) - V(b)|`` over the hv devices and all six pairs of their four terminals
+   * - ``unsel_ox_max_v``
+     - the oxide voltage of every unselected antifuse
+   * - ``intact_ox_max_v``
+     - the oxide voltage of every antifuse whose filament state ``lat`` is under 0.5
+   * - ``fwd_max_v``
+     - the forward bias of every hv device's bulk junctions, ``max(Vb - Vs, Vb - Vd)`` for
+       NMOS and ``max(Vs - Vb, Vd - Vb)`` for PMOS; negative when every junction stayed
+       reverse biased
+
+- The oxide voltage of an antifuse (the ``sg13_lv_nmos`` in ``af_bit``) is
+  ``max(|Vg - Vd|, |Vg - Vs|, |Vg - Vb|)``.
+- With ``--breakdown-settle S`` the S seconds after each filament's breakdown are left
+  out of ``fwd_max_v`` and judged apart as ``fwd_bd_max_v``.
+- Each figure prints a second line, ``worst: device ... terminals d-s at ... s``, with the
+  higher terminal first. It holds no ``=``, so signoff reads only the figure.
+- Node names follow ngspice (``x2.x1.n`` for net ``n`` in ``x1`` in ``x2``). A node
+  missing from the raw file is an error, never 0 V.
+- Any error (missing file, unread line, unknown subcircuit, garbled or short raw file, no
+  device, empty time) prints ``stress.py: error: ...`` and exits with status 2.
