@@ -105,8 +105,8 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
    * - R18
      - Whole-macro run too long
      - serious
-     - 5.5 us first pulse, 400 / 500 ns waits, one slow bit
-     - macro bench prints pulses and sim_us; pending
+     - 5.5 us first pulse, 400 / 500 ns waits, one slow bit; 9 ns steps in quiet time behind a pin guard (pulse 33 s, each program about 5 minutes)
+     - macro bench prints pulses and sim_us; ``make main`` runs the job to its end outside CI; pending
    * - R19
      - CI budget
      - minor
@@ -115,8 +115,8 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
    * - R20
      - Runs stop with no convergent step
      - serious
-     - trtol = 1 in every deck; a step guard in the whole-macro decks over the end of af_mode's delay, the detector's switching and the supply ramp; a breakdown guard on each bit the macro bench programs; af_mode's Schmitt trigger made a plain inverter
-     - macro bench runs outside signoff at ff_hot and sf_cold pass their first program (8.6 us); stress at tt completes (20 min); the whole job still does not end within CI (pending)
+     - trtol = 1 in every deck; a step guard in the whole-macro decks over the end of af_mode's delay, the detector's switching and the supply ramp; the filament model guards its own breakdown (damage near 1, a cascade on its state near the snap); a pin guard in the macro deck; af_mode's Schmitt trigger made a plain inverter
+     - program bench at tt breaks at both filaments, stress at fs_hot runs through breakdown (scratch runs, then CI run); the macro at ff_hot stops at 16.24 us (failures, entry 41)
    * - R21
      - Milliampere GISO bias makes MI a second program path
      - serious
@@ -125,7 +125,7 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
    * - R22
      - CI budget did not bound the longest run
      - serious
-     - bound from measured macro runs: the job takes hours at tt (README), so the macro bench is cut at 20 minutes in CI
+     - bound from measured macro runs: the job takes about two hours at tt (README), so the macro bench is cut at 20 minutes in CI and ``make main`` runs it whole
      - pending with macro_function_tt
    * - R23
      - Intact oxide 3.3 V after PGM falls

@@ -213,10 +213,10 @@ whole circuit; later ones from the mends of the program path.
    in place of the bench's 1e-3 stopped at the same instant, and 1 ns edges on the
    bench's pin drivers only moved the stop (ff_hot 8.42 us). Fix: a 2 ns step cap in
    place of 9 ns; ff_hot and sf_cold then ran through the first program (8.6 us), and
-   tt to 31.9 us. Open: the runs still stop at later self-timed events, with no
-   convergent step: tt at 31.92 us, in its fourth program, after 46.6 minutes (bench
-   run outside signoff); ss_cold at 11.34 us, in the second program; ff_hot at 8.68 us,
-   as the verify read of the first bit began (CI run).
+   tt to 31.9 us. The later stops of these runs were breakdowns (entry 39): tt at
+   31.92 us, as the slow bit broke in its second pulse; ff_hot at 8.68 us, 57 ns after
+   PP rose for the second bit, not in a verify read as first read. The 2 ns cap made
+   the job slow; entry 40 replaces it.
 35. **The stress bench printed no dt_bd_ps**: its `max` of one vector met a
    two-argument function of that name. Fix: `vecmax`.
 36. **Open: intact oxide over its read limit in the power-up** (read_stress, tt and
@@ -224,10 +224,40 @@ whole circuit; later ones from the mends of the program path.
    60 ns into the bench's power-up, where every supply ramps from 0 V in 50 ns. From the
    program exit on, through the reads, the oxide stays at 1.07 and 1.22 V. Cause not
    yet traced; listed in signoff/pending.
-37. **Open: no convergent step at the onset of breakdown** (CI run): the program
-   bench's 300 ohm run at tt stopped at 1.003 us, and the stress bench at fs_hot at
-   0.817 us, each as its selected oxide broke, in spite of the breakdown guard on the
-   damage node. Listed in signoff/pending under program_current and the stress rows.
-38. **Open: no breakdown at ss_cold** (program and stress benches, CI run): the oxide
-   of the selected bit never broke, so every program figure there has no value; at
-   fs_hot the buffered bit-line driver cured the same failure.
+37. **No convergent step at the onset of breakdown** (CI run): the program bench's
+   300 ohm run at tt stopped at 1.003 us, and the stress bench at fs_hot at 0.817 us,
+   each as its selected oxide broke, in spite of the breakdown guard on the damage
+   node. Cause and fix in entry 39.
+38. **No breakdown at ss_cold** (program and stress benches, CI run): the oxide of the
+   selected bit never broke, so every program figure there had no value; at fs_hot the
+   buffered bit-line driver had cured the same failure. Cause (program bench at
+   ss_cold, scratch): the selected column's af_vppshift latched the wrong way. In read
+   its latch has no headroom (VPP = VMID = 2.7 V); the stacked PMOS, its gate on VRB,
+   pulled OUTB only to 2.29 V, while OUT floated lower, at 2.07 V, so as VPP ramped the
+   PMOS on OUT's side turned on first and OUTB rose to VPP. BL stayed at VMID. Fix: the
+   inverters that drive the stacked PMOS' gates sit on VSS, not VRB; the pulled node
+   then lies a threshold under VMID and OUT is pulled up first. The on side's gate sees
+   VMID, 3.53 V at most (fs_hot). Bench run (program at ss_cold): breaks at 2.52 us,
+   0.869 and 0.850 mA; read1 there still reads 0 errors.
+39. **Breakdown stopped the runs wherever the step was long as the filament formed**
+   (program 300 ohm at tt, stress at fs_hot, macro at tt and ff_hot): the filament's
+   state snaps regeneratively in about 150 ps once lat passes about 0.41, and a step
+   that ran into the snap found no convergent point. The damage guard of the program
+   and macro decks shortened the step only where damage was fast (200 ns); for the
+   slow bit (7 us) the step into the snap was 2 ns, and the stress deck had no guard
+   (50 ns cap, damage in 16 ns at fs_hot). Fix: the filament model carries its own
+   guard, a term on damage near 1 and a cascade of exponentials on lat near 0.5, each
+   at a finer scale, on a node that loads nothing. The decks' own damage guards went.
+   Scratch runs: program at tt breaks at both filaments (0.920 and 0.907 mA); stress
+   at fs_hot runs through its breakdown at 0.816 us.
+40. **The whole job needed about three hours at tt**: the 2 ns step cap held through
+   every 5.5 us pulse, 2.5 minutes of each program's 7. Fix: the macro deck delays
+   every pin 20 ns behind the logic and holds the step near 1 ns from 20 ns before each
+   pin edge to 40 ns after it (a 25 MHz sine on a node that loads nothing, gated by a
+   change of any pin), so the cap is 9 ns elsewhere: a pulse now takes 33 seconds.
+   Scratch runs at tt: 15.3 us of the job in 13.7 minutes, against 9.5 us in 11.6
+   minutes before. Each program still costs about 5 minutes (its entry about 2, its
+   exit and verify read about 2.5), so the job needs about two hours.
+41. **Open: the macro at ff_hot stopped at 16.24 us** (scratch run with the pin guard,
+   before the model's guard): no convergent step, ngspice naming the step guard's
+   node, 0.4 us into the third bit's pulse, after its breakdown. Not traced yet.
