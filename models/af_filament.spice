@@ -13,15 +13,19 @@ Clat lat 0 150f
 Blat 0 lat I = 1m*( 1 - (1 - 0.5*(1 + tanh(min(max(50*(V(dmg) - 1), -40), 40))))
 + * (1 - 0.5*(1 + tanh(min(max(20*(V(lat) - 0.5), -40), 40)))) * (1 - {prog}) - V(lat) )
 
-* STEP GUARD
+* STEP GUARDS
 * Shorten the step as dmg nears 1 and lat its regenerative snap at 0.4 to 0.5: a step
 * that ran into the snap found no convergent point (PSP has no Newton limiting). The
-* damage term serves fast damage (16 ns at fs_hot), the cascade on lat slow damage
-* (7 us), each term at a finer scale. The node loads nothing.
-Bguard guard 0 V = exp(40*(min(V(dmg), 1.05) - 1)) + exp(40*(min(V(lat), 0.55) - 0.5)) + exp(120*(min(V(lat), 0.516667) - 0.5)) + exp(360*(min(V(lat), 0.505556) - 0.5))
+* damage guard serves fast damage (16 ns at fs_hot), the cascade on lat slow damage
+* (7 us), each term at a finer scale. Keep the two on their own nodes: summed, the
+* damage term's volts set the truncation tolerance and hid the cascade. Neither node
+* loads anything.
+Bdmgguard dmgguard 0 V = exp(40*(min(V(dmg), 1.2) - 1))
+Cdmgguard dmgguard 0 1n
+Blatguard latguard 0 V = exp(40*(min(V(lat), 0.55) - 0.5)) + exp(120*(min(V(lat), 0.516667) - 0.5)) + exp(360*(min(V(lat), 0.505556) - 0.5))
 + + exp(1080*(min(V(lat), 0.501852) - 0.5)) + exp(3240*(min(V(lat), 0.500617) - 0.5)) + exp(9720*(min(V(lat), 0.500206) - 0.5))
 + + exp(29160*(min(V(lat), 0.500069) - 0.5)) + exp(87480*(min(V(lat), 0.500023) - 0.5)) + exp(262440*(min(V(lat), 0.500008) - 0.5))
-Cguard guard 0 1n
+Clatguard latguard 0 1n
 
 * FILAMENT
 * Scale the series conductance by the state, 1 pS intact to 1 S broken over tform: a knee
