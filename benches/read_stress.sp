@@ -50,6 +50,8 @@ XDUT a0 a1 a2 a3 c0 0 c2 re pgm 0 do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid v
 + p12_4=1 p13_5=1 p14_6=1 p15_7=1
 
 .control
+* save no model-internal nodes: nine in ten of the macro's vectors, over 6 GB a run
+save nointernals
 tran 50p 1660n 0 2n uic
 write stress.raw
 let vh = 0.5*v(vdd)[length(time)-1]

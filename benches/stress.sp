@@ -53,6 +53,8 @@ XDUT a0 a1 a2 a3 c0 c1 c2 0 pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid 
 + p12_4=1 p13_5=1 p14_6=1 p15_7=1 p5_2=1 t10_3=100u
 
 .control
+* save no model-internal nodes: nine in ten of the macro's vectors, over 6 GB a run
+save nointernals
 tran 0.1n 8.6u 0 50n uic
 write stress.raw
 meas tran tbd when v(xdut.xarr.xr5.xf5.lat)=0.5 rise=1

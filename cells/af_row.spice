@@ -6,7 +6,7 @@
 * DRIVERS
 XRD SEL PGM SEN GISO PWISO RDENB PARK VMID VRB VSS af_rowdrv
 XPS SEL PGM ON OFF ONB VMID VSS af_pgsel
-XSH ON OFF ONH ONHB VPP VMID VSS af_vppshift
+XSH ON OFF ONH ONHB VPP VMID VRB VSS af_vppshift
 XWD ONH WL SELH VGL VPP VMID VSS af_wldrv
 
 * WELLS

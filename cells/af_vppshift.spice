@@ -1,16 +1,14 @@
-.subckt af_vppshift IN INB OUT OUTB VPP VMID VSS
+.subckt af_vppshift IN INB OUT OUTB VPP VMID VRB VSS
 * junction areas ad = as = W*0.34u, pd = ps = 2*(W+0.34u)
 * input pull-downs
 XMN1 E1 IN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMN2 E2 INB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* gate drive of the stacked PMOS: G1 = VSS when IN is high, else VMID. Pull the gate to VSS,
-* not VRB: at a 2.7 V read supply the pulled side then stopped 0.4 V under VMID, the other
-* side floated lower, and the latch resolved the wrong way as VPP rose (ss_cold). The on
-* side's gate sees VMID at most, 3.53 V at fs_hot.
+* gate drive of the stacked PMOS: G1 = VRB when IN is high, else VMID (inverter between the
+* VMID and VRB rails; the NMOS source sits on VRB, so its gate-source is within 1.8 V)
 XMG1P G1 IN VMID VMID sg13_hv_pmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMG1N G1 IN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMG1N G1 IN VRB VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMG2P G2 INB VMID VMID sg13_hv_pmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMG2N G2 INB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMG2N G2 INB VRB VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * stacked PMOS; narrow and long: on the off side (gate VMID, source VPP) they set the static current
 XMPC1 E1 G1 OUTB OUTB sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMPC2 E2 G2 OUT OUT sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

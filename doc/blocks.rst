@@ -57,20 +57,17 @@ complementary in program and both low in read (af_pgsel), so that in read no sta
 conducts. OUT, OUTB: H-domain outputs, VMID..VPP; IN high gives OUT = VPP, OUTB = VMID.
 It takes its state while VPP = VMID (the program path takes its state before VPP ramps,
 and the pulse itself acts on the source line), and holds it as VPP ramps. Every device
-sees at most about VPP - VMID or VMID (3.53 V at fs_hot), bulk included: MN1/MN2 (L
+sees at most about VPP - VMID (3.4 V at the high corners), bulk included: MN1/MN2 (L
 domain, bulk on substrate) pull the inner nodes E1/E2 to 0; MPC1/MPC2, stacked PMOS
 with own n-wells at their sources, pass the pull down to the H latch. Their gates G1/G2
-are at VSS on the side whose input is high (a strong pull, so that at read level the
-pulled node sits about a threshold under VMID and the latch takes the input's state as
-VPP ramps) and at VMID on the other side; G1/G2 come from inverters on the VMID and VSS
-rails. With the gates at VRB the pulled node stopped 0.4 V under VMID at ss_cold, the
-other node floated lower, and the latch resolved the wrong way. MKP1/MKP2, keepers: PMOS from the inner
+are at VRB on the side whose input is high (a strong pull from the first millivolts of
+the ramp, so the latch takes the input's state) and at VMID on the other side; G1/G2
+come from inverters on the VMID and VRB rails; MKP1/MKP2, keepers: PMOS from the inner
 node to VMID, gated by the input, hold the off side's inner node at VMID (never higher),
 so MN1/MN2 never see more than VMID. The off side's MPC stays on (gate VMID, source
 VPP): a static current of about 5 uA from VPP into VMID while VPP > VMID, set by MPC's
-long channel; the on side's stays on too (gate VSS, source at VMID), a current from
-VMID to ground while in program, not yet measured with the gate on VSS (about 2 uA with
-the gate on VRB). In read both inputs are low: both gates at VMID, no
+long channel; the on side's stays on too (gate VRB, source at VMID): about 2 uA from
+VMID to ground while in program. In read both inputs are low: both gates at VMID, no
 current; H latch: PMOS on VPP and isolated NMOS on VMID, so its low level is VMID.
 
 af_rowdrv

@@ -228,17 +228,21 @@ whole circuit; later ones from the mends of the program path.
    300 ohm run at tt stopped at 1.003 us, and the stress bench at fs_hot at 0.817 us,
    each as its selected oxide broke, in spite of the breakdown guard on the damage
    node. Cause and fix in entry 39.
-38. **No breakdown at ss_cold** (program and stress benches, CI run): the oxide of the
-   selected bit never broke, so every program figure there had no value; at fs_hot the
-   buffered bit-line driver had cured the same failure. Cause (program bench at
-   ss_cold, scratch): the selected column's af_vppshift latched the wrong way. In read
+38. **Open: no breakdown at ss_cold** (program and stress benches, CI run): the oxide
+   of the selected bit never breaks, so the program figures there have no value; at
+   fs_hot the buffered bit-line driver cured the same failure. Cause (program bench at
+   ss_cold, scratch): the selected column's af_vppshift latches the wrong way. In read
    its latch has no headroom (VPP = VMID = 2.7 V); the stacked PMOS, its gate on VRB,
-   pulled OUTB only to 2.29 V, while OUT floated lower, at 2.07 V, so as VPP ramped the
-   PMOS on OUT's side turned on first and OUTB rose to VPP. BL stayed at VMID. Fix: the
-   inverters that drive the stacked PMOS' gates sit on VSS, not VRB; the pulled node
-   then lies a threshold under VMID and OUT is pulled up first. The on side's gate sees
-   VMID, 3.53 V at most (fs_hot). Bench run (program at ss_cold): breaks at 2.52 us,
-   0.869 and 0.850 mA; read1 there still reads 0 errors.
+   pulls OUTB only to 2.29 V, while OUT floats lower, at 2.07 V, so as VPP ramps the
+   PMOS on OUT's side turns on first and OUTB rises to VPP. BL stays at VMID.
+   Attempt 1: the inverters that drive the stacked PMOS' gates on VSS, not VRB. The
+   pulled node then lay a threshold under VMID and every corner broke the oxide (CI
+   run of that commit: program current 0.850 to 0.967 mA, neighbour margin 0.117 to
+   0.301 V, ss_cold breaking at 2.52 us), but the pulled node forward-biased the drain
+   of the latch's isolated NMOS, whose p-well sits on VMID: stress fwd_max_v rose to
+   0.99 to 1.10 V (MN4 of the selected row's shifter, bulk to drain, in the program
+   entry), from 0.79 to 0.88 V. Undone. The latch needs the unpulled side held at
+   VMID in read, while the pulled side stays within a junction's reach of VMID.
 39. **Breakdown stopped the runs wherever the step was long as the filament formed**
    (program 300 ohm at tt, stress at fs_hot, macro at tt and ff_hot): the filament's
    state snaps regeneratively in about 150 ps once lat passes about 0.41, and a step
@@ -247,9 +251,14 @@ whole circuit; later ones from the mends of the program path.
    slow bit (7 us) the step into the snap was 2 ns, and the stress deck had no guard
    (50 ns cap, damage in 16 ns at fs_hot). Fix: the filament model carries its own
    guard, a term on damage near 1 and a cascade of exponentials on lat near 0.5, each
-   at a finer scale, on a node that loads nothing. The decks' own damage guards went.
+   at a finer scale, on nodes that load nothing. The decks' own damage guards went.
    Scratch runs: program at tt breaks at both filaments (0.920 and 0.907 mA); stress
-   at fs_hot runs through its breakdown at 0.816 us.
+   at fs_hot runs through its breakdown at 0.816 us; the macro at tt through the slow
+   bit's second pulse; stress at tt, ff_hot and sf_cold through theirs (CI run). A
+   first version summed the damage term and the cascade on one
+   node: the damage term's volts set the truncation tolerance there and hid the
+   cascade, and the macro stopped at breakdowns again (tt at 2.05 us in a scratch run,
+   9.24 us under ``make main``). Each now has its own node.
 40. **The whole job needed about three hours at tt**: the 2 ns step cap held through
    every 5.5 us pulse, 2.5 minutes of each program's 7. Fix: the macro deck delays
    every pin 20 ns behind the logic and holds the step near 1 ns from 20 ns before each
@@ -261,3 +270,23 @@ whole circuit; later ones from the mends of the program path.
 41. **Open: the macro at ff_hot stopped at 16.24 us** (scratch run with the pin guard,
    before the model's guard): no convergent step, ngspice naming the step guard's
    node, 0.4 us into the third bit's pulse, after its breakdown. Not traced yet.
+42. **Open: the whole macro's runs are fragile to their step sequence** (scratch runs at
+   tt): a run of the committed decks stopped at 64.95 us, 200 ns into the pulse of
+   bit (8, 0), the first bit programmed into a column that already holds a broken
+   one, as it broke; the step had come down to 3 ps before the failed solve, and eight
+   breakdowns had passed before it. A run of an earlier version of the guards
+   stopped at 48.86 us, 20 ns into the VPP ramp of the sixth program, as
+   the program-level detector switched, after five programs had passed the same
+   moment; finer guard terms on the detector's nodes moved the stop to 1.27 us, the
+   mode entry of the first program, where every other run passes. The steps there were
+   already under 1 ns. Cause, as far as traced: when a Newton solve fails, ngspice
+   retries the smaller step from the failed iterate, and the kit's compiled PSP models
+   start from that vector (OSDI reads the previous solve and takes no predictor), so
+   one diverged solve ends the run whatever the step. Open.
+43. **The stress runs ran out of memory** (CI run, eight runs at once on 23 GB): once
+   the stress bench at fs_hot ran past breakdown, its ngspice held 6.4 GB and the kernel
+   killed it; the other stress and read_stress runs held 6.4 to 6.7 GB each, near
+   ngspice's own 6.6 GB data limit. Nine in ten of their 33 576 vectors were the kit
+   models' internal nodes. Fix: ``save nointernals`` in both decks; the stress script
+   needs only device terminals and gave the same figures on a program run with and
+   without them (scratch).

@@ -45,7 +45,7 @@ def array():
     for c in range(COLS):
         out.append(f"* column {c}")
         out.append(f"XCA{c} K{c} PGW CON{c} COFF{c} CONB{c} VMID VSS af_pgsel")
-        out.append(f"XCS{c} CON{c} COFF{c} CONH{c} CONHB{c} VPP VMID VSS af_vppshift")
+        out.append(f"XCS{c} CON{c} COFF{c} CONH{c} CONHB{c} VPP VMID VRBIAS VSS af_vppshift")
         out.append(f"XBD{c} CONHB{c} BLD{c} VPP VMID VSS af_bldrv")
         out.append(f"RBL{c} BLD{c} BL{c} 17")
         out.append(f"XSD{c} SL{c} K{c} PGS PPW VMID VRBIAS VSS af_sldrv")

@@ -83,7 +83,8 @@ project now ends `SIGNOFF OPEN` (everything that fails is on the pending list).
 
     make main     # the main job: the whole macro at typical programs 16 bits (row r, column r mod 8)
                   # through the sequencer and reads all 128 back, printing the bit map and bit_errors
-                  # (about three hours on one core; not yet seen to finish: signoff/pending)
+                  # (about two hours on one core, bench limit raised to four hours here; the runs so far
+                  # stopped before the end: doc/failures.rst, entry 42)
     make test     # installs pytest and numpy, then runs the stress script's tests (pytest)
                   # and the sequencer's self-checking Icarus bench
 
