@@ -106,7 +106,7 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
      - Whole-macro run too long
      - serious
      - 5.5 us first pulse, 400 / 500 ns waits, one slow bit; 9 ns steps in quiet time behind a pin guard (pulse 33 s, each program about 5 minutes)
-     - macro bench prints pulses and sim_us; ``make main`` runs the job to its end outside CI; pending
+     - macro bench prints pulses and sim_us; ``make main`` runs the job without CI's time limit, and still stops (failures, entry 42); pending
    * - R19
      - CI budget
      - minor
@@ -125,7 +125,7 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
    * - R22
      - CI budget did not bound the longest run
      - serious
-     - bound from measured macro runs: the job takes about two hours at tt (README), so the macro bench is cut at 20 minutes in CI and ``make main`` runs it whole
+     - bound from measured macro runs: the job takes about two hours at tt (README), so the macro bench is cut at 20 minutes in CI; ``make main`` runs it without that limit
      - pending with macro_function_tt
    * - R23
      - Intact oxide 3.3 V after PGM falls

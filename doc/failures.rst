@@ -271,7 +271,9 @@ whole circuit; later ones from the mends of the program path.
    before the model's guard): no convergent step, ngspice naming the step guard's
    node, 0.4 us into the third bit's pulse, after its breakdown. Not traced yet.
 42. **Open: the whole macro's runs are fragile to their step sequence** (scratch runs at
-   tt): a run of the committed decks stopped at 64.95 us, 200 ns into the pulse of
+   tt): ``make main`` on the final decks stopped at 7.56 us, as VPP fell after the
+   first pulse and the program-level detector switched; a run of the decks with the
+   shifter of attempt 1 (entry 38) stopped at 64.95 us, 200 ns into the pulse of
    bit (8, 0), the first bit programmed into a column that already holds a broken
    one, as it broke; the step had come down to 3 ps before the failed solve, and eight
    breakdowns had passed before it. A run of an earlier version of the guards

@@ -97,12 +97,11 @@ builds the logic and runs `signoff run` on each configuration in `signoff/`.
 ## Results
 
 Every figure is from schematic netlists (estimated wire loads; nothing is drawn yet)
-and names its run. "CI run" is a full `.ci/run` of these cells and decks on a clean
-clone with an empty HOME (it ended `SIGNOFF OPEN` in 72.5 minutes on 8 cores, with
-one macro run outside signoff beside it; later commits touch comments, documents and
-pending reasons only); "bench run" is a deck run outside signoff with the corner
-header that signoff writes, on one core beside up to seven other runs. A row marked
-pending is in `signoff/pending` with its reason.
+and names its run. "CI run" is a full `.ci/run` of commit f3c3531 on a clean clone with
+an empty HOME (it ended `SIGNOFF OPEN` in 82.6 minutes on 8 cores, with one macro run
+outside signoff beside it; the commit after it changes documents and pending reasons
+only); "scratch run" is a deck run outside signoff with the corner header that signoff
+writes. A row marked pending is in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run | state |
 |---|---|---|---|---|---|---|---|---|
@@ -112,52 +111,51 @@ pending is in `signoff/pending` with its reason.
 | read1_20k_mismatch, 20 samples | 0 | 0 in every sample | | | 0 in every sample | | read1, CI run | met |
 | read0_leak at 125 C, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read0, CI run | met |
 | read0_leak_mismatch, 20 samples | 0 | 0 in every sample | | | | 0 in every sample | read0, CI run | met |
-| powerdown_leakage, 3.6 V, 125 C | <= 2 uA | | | 1.44 (worst) | | | leak, CI run | met, 1.07 to 1.44 over the corners |
+| powerdown_leakage, 3.6 V, 125 C | <= 2 uA | 1.14 | 1.07 | 1.44 | 1.19 | 1.11 | leak, CI run | met |
 | read_supply_current (reads 3 to 5) | <= 200 uA | 101.6 | | | | | iread, CI run | met |
-| program_hv_stress | <= 3.63 V | 4.02 | - | 4.19 | 4.24 | - | stress, CI run | pending |
-| program_unselected_oxide | <= 4.8 V | 3.82 | - | 3.79 | 3.90 | - | stress, CI run | pending (no value at ss_cold, fs_hot) |
+| program_hv_stress | <= 3.63 V | 4.02 | - | 4.19 | 4.24 | 3.82 | stress, CI run | pending |
+| program_unselected_oxide | <= 4.8 V | 3.82 | - | 3.79 | 3.90 | 3.72 | stress, CI run | pending (no value at ss_cold) |
 | read_intact_oxide | <= 1.5 V | 3.18 | 2.19 | 3.55 | 3.36 | 2.65 | read_stress, CI run | pending (power-up) |
-| program_current, 300 ohm / 1 kOhm | 0.8..1.2 mA | - / 0.907 | - | 0.967 / 0.958 | 0.870 / 0.854 | 0.954 / 0.939 | program, CI run | pending (no breakdown at ss_cold) |
-| program_neighbour_margin (own row) | >= 0 V | 0.250 | - | 0.131 | 0.303 | 0.122 | program, CI run | pending |
-| stress_forward_bias (own row) | <= 0.3 V | 0.81 | - | 0.79 | 0.88 | - | stress, CI run | pending |
-| stress_x_minus_f (own row) | <= 3.5 V | 3.95 | 2.93 | 4.02 | 4.17 | 2.55 | stress, CI run | pending |
+| program_current, 300 ohm / 1 kOhm | 0.8..1.2 mA | 0.920 / 0.907 | - | 0.967 / 0.958 | 0.870 / 0.854 | 0.954 / 0.939 | program, CI run | pending (no breakdown at ss_cold) |
+| program_neighbour_margin (own row) | >= 0 V | 0.249 | - | 0.131 | 0.303 | 0.122 | program, CI run | pending |
+| stress_forward_bias (own row) | <= 0.3 V | 0.81 | - | 0.79 | 0.88 | 0.66 | stress, CI run | pending |
+| stress_x_minus_f (own row) | <= 3.5 V | 3.95 | 2.93 | 4.02 | 4.17 | 3.40 | stress, CI run | pending |
 | macro_function_tt, macro_function | 0 wrong bits | - | - | - | - | - | macro, CI run | pending |
 | mode_order, wrong levels | 0 | 0 | 0 | 0 | 0 | 0 | mode, CI run | met |
 | mode_exit_delay | >= 6.3 ns | 21.8 | 37.1 | 12.5 | 23.0 | 20.7 | mode, CI run | met |
 | mode_powerup | <= 0.5 V | 0.057 | 0.071 | 0.055 | 0.063 | 0.042 | mode, CI run | met |
 | filament_intact | <= 1 nA | | | 0.0069 (worst) | | | filament, CI run | met |
 
-A dash is a run with no value: at ss_cold the oxide never broke in the program and
-stress benches, the stress bench at fs_hot stopped at the onset of breakdown
-(0.817 us), and the 300 ohm program run at tt stopped as the oxide broke (1.003 us).
-The worst device and instant of each miss are in `signoff/pending`; every read_stress
-miss lies 55 to 67 ns into the power-up, and from PGM fall on the intact oxide stays
-at 1.07 V (tt) and 1.22 V (ff_hot) in bench runs.
+A dash is a run with no value: at ss_cold the column shifter takes the wrong state and
+the oxide never breaks in the program and stress benches (doc/failures.rst, entry 38),
+and the macro job stopped at 7.56 us at tt and was cut at 20 minutes elsewhere. The
+worst device and instant of each miss are in `signoff/pending`; every read_stress miss
+lies 55 to 67 ns into the power-up.
 
 ## Time per run
 
-CI run, one core a run, eight at once (minutes):
+CI run, one core a run, eight at once (minutes, from each run's files):
 
 | bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | `minutes` |
 |---|---|---|---|---|---|---|
-| access | 13.3 | 14.2 | 12.8 | 12.1 | 10.2 | 30 |
-| stress | 20.4 | 20.6 | 19.5 | 21.7 | 8.4 (stopped) | 35 |
-| read_stress | 24.2 | 26.1 | 22.8 | 25.8 | 20.8 | 35 |
-| program | 3.5 | 3.8 | 3.6 | 4.6 | 3.5 | 25 |
-| leak | 2.8 | 2.8 | 3.5 | 2.6 | 3.9 | 20 |
-| iread | 13.3 | | | | | 30 |
-| macro | 20 (cut) | 18.7 (stopped at 11.34 us) | 17.0 (stopped at 8.68 us) | 20 (cut) | 20 (cut) | 20 |
+| access | 11.5 | 12.2 | 11.0 | 11.4 | 9.5 | 30 |
+| stress | 22.7 | 22.5 | 22.3 | 24.3 | 22.1 | 35 |
+| read_stress | 26.3 | 28.7 | 24.8 | 28.2 | 24.7 | 35 |
+| program | 5.6 | 5.3 | 5.0 | 5.9 | 4.6 | 25 |
+| leak | 3.9 | 3.6 | 4.5 | 3.4 | 4.7 | 20 |
+| iread | 14.9 | | | | | 30 |
+| macro | 8.6 (stopped at 7.56 us) | 20 (cut) | 20 (cut) | 20 (cut) | 20 (cut) | 20 |
 
 read0 and read1 take about 1 minute a run (45 runs each with the samples), mode
 0.2 minutes, filament under a second.
 
-The whole macro at tt, a bench run on one core beside CI: 31.92 us of the job in
-46.6 minutes (four programs begun), then no convergent step. The job needs about
-130 us at tt, so at that pace it would take about three hours on one core, and the
-slow corners more (the slow bit needs all five pulses there): macro_function cannot
-end within the two hours of CI at any corner, and the macro bench is cut at 20
-minutes. Cutting its cost (the reads: about 800 time points and two minutes each, at
-the RE edges and the replica's window) stays open in `signoff/pending`.
+The whole macro job needs about 130 us. With 9 ns steps in quiet time behind the
+macro deck's pin guard, a 5.5 us pulse takes 33 seconds and each program about 5
+minutes, so the job at tt needs about two hours on one core (scratch runs). That is
+past CI's two hours together with the other benches, so the macro bench is cut at 20
+minutes; `make main` lifts that limit. No run has reached the read phase yet: the runs
+stop with no convergent step at a breakdown or a switching event (doc/failures.rst,
+entries 41 and 42), open in `signoff/pending`.
 
 ## Files
 
@@ -172,4 +170,5 @@ the RE edges and the replica's window) stays open in `signoff/pending`.
 - `signoff/adafuse.toml` (includes the locked `signoff/adafuse.limits.toml`),
   `signoff/pending`.
 - `doc/blocks.rst`: how each block works; `doc/design_review.rst`: the review table (failing case, severity, fix, test or run);
-  `doc/failures.rst`: each design failure met, its cause and fix.
+  `doc/failures.rst`: each design failure met, its cause and fix; `doc/measurements.rst`: the
+  stress figures that `scripts/stress.py` prints.
