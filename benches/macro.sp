@@ -78,7 +78,7 @@ abstat [d_fin d_failany d_fc4 d_fc3 d_fc2 d_fc1 d_fc0] [fin failany fc4 fc3 fc2 
 +                       t_rise=200p t_fall=200p)
 
 * PIN GUARD
-* Delay every pin 20 ns behind the logic and hold the step near 1 ns from 20 ns before each
+* Delay every pin 20 ns behind the logic and cut the step to about 1 ns from 20 ns before each
 * pin edge to 40 ns after it, so that the 9 ns steps of quiet time never meet an edge: the
 * first step after such an edge found no convergent point (ff_hot, sf_cold, tt). The pins
 * now change 45 to 54 ns after the clock edge, still 26 ns before DO is sampled.

@@ -116,7 +116,7 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
      - Runs stop with no convergent step
      - serious
      - trtol = 1 in every deck; a step guard in the whole-macro decks over the end of af_mode's delay, the detector's switching and the supply ramp; the filament model guards its own breakdown (damage near 1, a cascade on its state near the snap); a pin guard in the macro deck; af_mode's Schmitt trigger made a plain inverter
-     - program bench at tt breaks at both filaments (CI run); stress runs through breakdown at tt, ff_hot and sf_cold (CI run) and fs_hot (scratch); the whole macro still stops at a breakdown or a switching event (failures, entries 41 and 42)
+     - program bench at tt breaks at both filaments (CI run); stress runs through breakdown at tt, ff_hot, sf_cold and fs_hot (CI run); the whole macro still stops at a breakdown or a switching event (failures, entries 41 and 42)
    * - R21
      - Milliampere GISO bias makes MI a second program path
      - serious

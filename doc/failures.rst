@@ -254,16 +254,20 @@ whole circuit; later ones from the mends of the program path.
    at a finer scale, on nodes that load nothing. The decks' own damage guards went.
    Scratch runs: program at tt breaks at both filaments (0.920 and 0.907 mA); stress
    at fs_hot runs through its breakdown at 0.816 us; the macro at tt through the slow
-   bit's second pulse; stress at tt, ff_hot and sf_cold through theirs (CI run). A
+   bit's second pulse; stress at tt, ff_hot, sf_cold and fs_hot through theirs (CI run). A
    first version summed the damage term and the cascade on one
    node: the damage term's volts set the truncation tolerance there and hid the
    cascade, and the macro stopped at breakdowns again (tt at 2.05 us in a scratch run,
    9.24 us under ``make main``). Each now has its own node.
 40. **The whole job needed about three hours at tt**: the 2 ns step cap held through
    every 5.5 us pulse, 2.5 minutes of each program's 7. Fix: the macro deck delays
-   every pin 20 ns behind the logic and holds the step near 1 ns from 20 ns before each
-   pin edge to 40 ns after it (a 25 MHz sine on a node that loads nothing, gated by a
-   change of any pin), so the cap is 9 ns elsewhere: a pulse now takes 33 seconds.
+   every pin 20 ns behind the logic and cuts the step from 20 ns before each pin edge
+   to 40 ns after it (a 25 MHz sine on a node that loads nothing, gated by a change of
+   any pin: nine in ten steps there under 1.3 ns, the longest 3.6 ns), so the cap is
+   9 ns elsewhere: a pulse now takes 33 seconds. Two other tries failed first: a
+   15 MHz sine outside a fixed window of the first pulse stopped at the PGM edge
+   (1.22 us), and trapezoidal integration (2 ns cap) at the end of af_mode's delay
+   (1.25 us).
    Scratch runs at tt: 15.3 us of the job in 13.7 minutes, against 9.5 us in 11.6
    minutes before. Each program still costs about 5 minutes (its entry about 2, its
    exit and verify read about 2.5), so the job needs about two hours.
