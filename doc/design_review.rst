@@ -106,7 +106,7 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
      - Whole-macro run too long
      - serious
      - 5.5 us first pulse, 400 / 500 ns waits, one slow bit; 9 ns steps in quiet time behind a pin guard (pulse 33 s, each program about 5 minutes)
-     - macro bench prints pulses and sim_us; ``make main`` runs the job without CI's time limit, and still stops (failures, entry 42); pending
+     - macro bench prints pulses and sim_us; ``make main`` runs the job without CI's time limit, and still stops, at 78.57 us after ten pulses (failures, entries 42 and 44); pending
    * - R19
      - CI budget
      - minor
@@ -115,8 +115,8 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
    * - R20
      - Runs stop with no convergent step
      - serious
-     - trtol = 1 in every deck; a step guard in the whole-macro decks over the end of af_mode's delay, the detector's switching and the supply ramp; the filament model guards its own breakdown (damage near 1, a cascade on its state near the snap); a pin guard in the macro deck; af_mode's Schmitt trigger made a plain inverter
-     - program bench at tt breaks at both filaments (CI run); stress runs through breakdown at tt, ff_hot, sf_cold and fs_hot (CI run); the whole macro still stops at a breakdown or a switching event (failures, entries 41 and 42)
+     - trtol = 1 in every deck; a step guard in the whole-macro decks over the end of af_mode's delay and the gates behind it, the detector's switching and the supply ramp; the filament model guards its own breakdown (damage near 1, a cascade on its state near the snap); a pin guard in the macro deck; af_mode's Schmitt trigger made a plain inverter
+     - program bench at tt breaks at both filaments (CI run); stress runs through breakdown at tt, ff_hot, sf_cold and fs_hot (CI run); the whole macro still stops at a breakdown or a switching event, at tt in the eleventh mode entry (failures, entries 41, 42 and 44)
    * - R21
      - Milliampere GISO bias makes MI a second program path
      - serious

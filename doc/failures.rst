@@ -276,7 +276,7 @@ whole circuit; later ones from the mends of the program path.
    node, 0.4 us into the third bit's pulse, after its breakdown. Not traced yet.
 42. **Open: the whole macro's runs are fragile to their step sequence** (scratch runs at
    tt): ``make main`` on the final decks stopped at 7.56 us, as VPP fell after the
-   first pulse and the program-level detector switched; a run of the decks with the
+   first pulse (traced to af_mode's exit in entry 44); a run of the decks with the
    shifter of attempt 1 (entry 38) stopped at 64.95 us, 200 ns into the pulse of
    bit (8, 0), the first bit programmed into a column that already holds a broken
    one, as it broke; the step had come down to 3 ps before the failed solve, and eight
@@ -296,3 +296,21 @@ whole circuit; later ones from the mends of the program path.
    models' internal nodes. Fix: ``save nointernals`` in both decks; the stress script
    needs only device terminals and gave the same figures on a program run with and
    without them (scratch).
+44. **The job stopped at 7.56 us, where af_mode's delay ends in the exit** (``make main``
+   and the CI run at tt, entry 42): with every node saved, SO (the inverter on the delay
+   node) was falling at 0.75 V/ns through mid-swing and DN had begun to rise when a
+   0.37 ns step found no convergent point. The step guard followed SO only near its
+   rails and nothing behind it (DN, D, then PGS with every source-line driver). A larger
+   iteration limit (itl4 = 25) stopped at the same instant. Fix: guard terms on SO at
+   mid-swing and on DN, D, PGS and PGW. ``make main`` then ran to 78.57 us (70.7
+   minutes, ten pulses: bits 0 to 8 and the slow bit's retry) and stopped at the same
+   event in the entry for bit (9, 1), D rising 30 ns after PGM, which ten mode entries
+   had passed. ngspice names the detector's well diode at node P, as it did at 7.56 us.
+   Open (entry 42).
+45. **A breakdown step guard in the stress bench stopped at breakdown** (scratch runs at
+   tt, for the 10 ps asked within 1 ns of breakdown, against 33 ps now): a 15 GHz sine
+   on a node that loads nothing, gated by the time left to breakdown at the present
+   damage rate and then by a timer started by the snap, held the steps to 3.4 ps, and
+   the run stopped at the snap (1.0038 us) with no convergent step. A first version
+   left the gate 5e-5 open and held 65 ps steps from the start. Undone, so the largest
+   step near breakdown stays 33 ps at tt.

@@ -83,8 +83,8 @@ project now ends `SIGNOFF OPEN` (everything that fails is on the pending list).
 
     make main     # the main job: the whole macro at typical programs 16 bits (row r, column r mod 8)
                   # through the sequencer and reads all 128 back, printing the bit map and bit_errors
-                  # (about two hours on one core, bench limit raised to four hours here; the runs so far
-                  # stopped before the end: doc/failures.rst, entry 42)
+                  # (about two hours on one core, bench limit raised to four hours here; it stops
+                  # at 78.57 us, in the eleventh mode entry: doc/failures.rst, entries 42 and 44)
     make test     # installs pytest and numpy, then runs the stress script's tests (pytest)
                   # and the sequencer's self-checking Icarus bench
 
@@ -155,7 +155,9 @@ minutes, so the job at tt needs about two hours on one core (scratch runs). That
 past CI's two hours together with the other benches, so the macro bench is cut at 20
 minutes; `make main` lifts that limit. No run has reached the read phase yet: the runs
 stop with no convergent step at a breakdown or a switching event (doc/failures.rst,
-entries 41 and 42), open in `signoff/pending`.
+entries 41, 42 and 44), open in `signoff/pending`. The furthest, `make main` at tt with
+the present decks, programmed bits 0 to 8 (ten pulses, the slow bit's retry among them)
+and stopped at 78.57 us after 70.7 minutes, in the mode entry for bit (9, 1).
 
 ## Files
 
