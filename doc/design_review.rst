@@ -76,7 +76,7 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
      - VMID latches power before VDD, row 0 enters program
      - serious
      - VDD-good detector in af_mode holds every mode line low
-     - mode bench powerup_glitch_v 0.04 to 0.07 V (row mode_powerup); read_stress intact oxide 3.18 V at tt and 3.55 V at ff_hot in the power-up (bench runs, pending)
+     - mode bench powerup_glitch_v 0.04 to 0.07 V (row mode_powerup); read_stress intact oxide 3.18 V at tt and 3.55 V at ff_hot in the power-up (CI run, pending): the detector's PLV is still high as VDD becomes good (failures, entry 46)
    * - R13
      - Limiter reference at read level drags unselected word lines
      - serious
@@ -91,7 +91,7 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
      - X - F near 3.44 V at breakdown
      - serious
      - GISO and S at VMID, MI follows, well junction clamps
-     - stress x_minus_f_max_v 3.95 V at tt, 4.02 V at ff_hot (missed, pending); fwd_bd_max_v 0.36 and 0.37 V (bench runs)
+     - stress x_minus_f_max_v 3.95 V at tt, 4.02 V at ff_hot (CI run, missed, pending), set as the supply falls (failures, entry 48); fwd_bd_max_v 0.34 and 0.37 V (CI run)
    * - R16
      - Filament model leaks 172 nA at 125 C
      - serious

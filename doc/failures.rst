@@ -314,3 +314,41 @@ whole circuit; later ones from the mends of the program path.
    the run stopped at the snap (1.0038 us) with no convergent step. A first version
    left the gate 5e-5 open and held 65 ps steps from the start. Undone, so the largest
    step near breakdown stays 33 ps at tt.
+46. **Open: the array enters program for 15 ns in the power-up** (read_stress, CI run:
+   intact oxide 3.18 V at tt, 55 to 67 ns into the bench). Cause, traced in a scratch
+   tree at tt: the detector's node Q rides up with VRB to 1.7 V during the 50 ns ramp,
+   since the 40 um channel of its hold-down MQD (gate VRB) draws its inversion charge
+   from Q, and MQD takes until 62 ns to bring it down. PLV is then high when VDD becomes
+   good at 48 ns, af_mode takes it as program level, PGS rises and every source line goes
+   to V_SLC under fuse nodes at 0 V. Fix tried in that tree, not yet in the circuit: MQD
+   10 um long, a 5.5 um square MIM capacitor from Q to VSS (without it Q fell fast, PLV
+   fell at 1.3 to 1.6 V and a reset left 4.66 V across MI) and MPS 4 um long. Scratch
+   runs at tt: read_stress 1.07 V, 0.71 V in the power-up window, no read errors;
+   program, access, read1, read0 and mode as before. The stress bench at tt then stopped
+   at the selected bit's breakdown (1.0038 us, no convergent step) and ran through only
+   with a 10 ns step cap, so the fix waits for that stop to be understood.
+47. **Open: hv junctions forward-biased in the power-up** (stress, CI run: 0.81 V at tt on
+   MK of bit (15, 2), bulk to drain, 25.7 ns). Cause, traced in a scratch tree at tt with
+   the read_stress deck cut to 250 ns: while VPP = VMID the H domain has no voltage
+   across it, so its nodes follow VMID only through devices near threshold and lag it by
+   0.6 to 0.8 V during the ramp (X of every bit, the shifters' latch nodes, WL, BL and the
+   limiter's wells). After the ramp they recover by subthreshold current only: 0.46 to
+   0.71 V at 60 ns and 0.44 to 0.63 V at 200 ns. The address edges at 150 ns add 0.38 V
+   on af_sense's MPI. No single device cures it: every H-domain node needs a defined
+   level in read.
+48. **Open: X - F of the selected bit near 4 V as the program supply falls** (stress, CI
+   run: 3.95 V at tt, bit (5, 5) at 6.13 us). Cause, traced in a scratch tree at tt with
+   the stress deck cut at 6.6 us: the array leaves program as soon as PLV falls, with VPP
+   still 0.85 V over VMID. The selected column's driver holds BL at VPP and WL sits at
+   VGL, so MP1a is on and X is about 4.0 V, while S is parked, GISO goes to VRB and MI
+   pulls F to 0.06 V within nanoseconds. Fix tried in that tree, not yet in the circuit:
+   af_mode holds the array in program 97 ns after PLV falls (an RC on PLV's fall, 55 to
+   152 ns over the corners in the mode bench, gated by the program latch so that PLV's
+   power-up glitch starts no hold). Scratch runs at tt: the cut deck peaks at 3.32 V, the
+   whole stress bench at 3.63 V (hv 3.91 V, fwd 0.81 V), program, access, read1 and mode
+   as before. The 3.63 V comes from the second program: at its entry GISO of every
+   unselected row falls in about 1 ns and MI's channel charge leaves their fuse nodes at
+   -0.31 V while the keeper holds X at VMID. A slower fall of GISO (MNG2 0.3/10 um) kept
+   those nodes within 0.08 V of 0, but that stress run stopped at the first breakdown.
+   At a 3.6 V read supply X rests near VMID in read while F of a broken bit is at 0 V,
+   so X - F settles at 3.58 V (ff_hot) and 3.59 V (sf_cold), over 3.5 V, in cut decks.

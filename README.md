@@ -97,11 +97,11 @@ builds the logic and runs `signoff run` on each configuration in `signoff/`.
 ## Results
 
 Every figure is from schematic netlists (estimated wire loads; nothing is drawn yet)
-and names its run. "CI run" is a full `.ci/run` of commit f3c3531 on a clean clone with
-an empty HOME (it ended `SIGNOFF OPEN` in 82.6 minutes on 8 cores, with one macro run
-outside signoff beside it; the commit after it changes documents and pending reasons
-only); "scratch run" is a deck run outside signoff with the corner header that signoff
-writes. A row marked pending is in `signoff/pending` with its reason.
+and names its run. "CI run" is a full `.ci/run` of commit e00d075 on a clean clone with
+an empty HOME (it ended `SIGNOFF OPEN` in 86.9 minutes on 8 cores, with two or three
+other simulations beside it for its first hour; the commit after it changes documents
+and pending reasons only); "scratch run" is a deck run outside signoff with the corner
+header that signoff writes. A row marked pending is in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run | state |
 |---|---|---|---|---|---|---|---|---|
@@ -128,7 +128,7 @@ writes. A row marked pending is in `signoff/pending` with its reason.
 
 A dash is a run with no value: at ss_cold the column shifter takes the wrong state and
 the oxide never breaks in the program and stress benches (doc/failures.rst, entry 38),
-and the macro job stopped at 7.56 us at tt and was cut at 20 minutes elsewhere. The
+and the macro job was cut at 20 minutes at every corner. The
 worst device and instant of each miss are in `signoff/pending`; every read_stress miss
 lies 55 to 67 ns into the power-up.
 
@@ -138,13 +138,13 @@ CI run, one core a run, eight at once (minutes, from each run's files):
 
 | bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | `minutes` |
 |---|---|---|---|---|---|---|
-| access | 11.5 | 12.2 | 11.0 | 11.4 | 9.5 | 30 |
-| stress | 22.7 | 22.5 | 22.3 | 24.3 | 22.1 | 35 |
-| read_stress | 26.3 | 28.7 | 24.8 | 28.2 | 24.7 | 35 |
-| program | 5.6 | 5.3 | 5.0 | 5.9 | 4.6 | 25 |
-| leak | 3.9 | 3.6 | 4.5 | 3.4 | 4.7 | 20 |
-| iread | 14.9 | | | | | 30 |
-| macro | 8.6 (stopped at 7.56 us) | 20 (cut) | 20 (cut) | 20 (cut) | 20 (cut) | 20 |
+| access | 15.4 | 16.7 | 15.2 | 13.8 | 11.7 | 30 |
+| stress | 22.5 | 21.9 | 21.6 | 23.6 | 21.2 | 35 |
+| read_stress | 25.2 | 27.5 | 23.7 | 28.9 | 24.8 | 35 |
+| program | 5.1 | 5.3 | 4.9 | 5.7 | 4.4 | 25 |
+| leak | 3.8 | 3.7 | 4.6 | 3.5 | 5.2 | 20 |
+| iread | 15.9 | | | | | 30 |
+| macro | 20 (cut) | 20 (cut) | 20 (cut) | 20 (cut) | 20 (cut) | 20 |
 
 read0 and read1 take about 1 minute a run (45 runs each with the samples), mode
 0.2 minutes, filament under a second.
