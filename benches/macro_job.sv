@@ -8,10 +8,13 @@
 `timescale 10ns / 10ns
 
 module macro_job #(
+    parameter integer T_ADDR     = 1,
     parameter integer T_SETUP    = 3,
+    parameter integer T_PE       = 1,
     parameter integer T_VPP_UP   = 15,
     parameter integer P          = 25,
     parameter integer T_VPP_DOWN = 15,
+    parameter integer T_PE_OFF   = 1,
     parameter integer T_REC      = 2,
     parameter integer T_READ     = 2,
     parameter integer T_RGAP     = 2,
@@ -24,6 +27,7 @@ module macro_job #(
     output logic [2:0] c,
     output logic       re,
     output logic       pgm,
+    output logic       pe,
     output logic       pp,
     output logic       vpp_req,
     output logic       strobe,
@@ -40,14 +44,15 @@ module macro_job #(
     logic [2:0] s_col;
     logic [3:0] s_a;
     logic [2:0] s_c;
-    logic       s_re, s_pgm, s_pp, s_vpp_req, s_busy, s_done, s_fail;
+    logic       s_re, s_pgm, s_pe, s_pp, s_vpp_req, s_busy, s_done, s_fail;
     logic [7:0] s_rdata;
     logic [2:0] s_npulse;
 
-    af_seq #(.T_SETUP(T_SETUP), .T_VPP_UP(T_VPP_UP), .P(P), .T_VPP_DOWN(T_VPP_DOWN),
-             .T_REC(T_REC), .T_READ(T_READ), .MAX_RETRY(MAX_RETRY)) u_seq (
+    af_seq #(.T_ADDR(T_ADDR), .T_SETUP(T_SETUP), .T_PE(T_PE), .T_VPP_UP(T_VPP_UP), .P(P),
+             .T_VPP_DOWN(T_VPP_DOWN), .T_PE_OFF(T_PE_OFF), .T_REC(T_REC), .T_READ(T_READ),
+             .MAX_RETRY(MAX_RETRY)) u_seq (
         .clk(clk), .rst_n(rst_n), .start(s_start), .row(s_row), .col(s_col), .dout(do_i),
-        .a(s_a), .c(s_c), .re(s_re), .pgm(s_pgm), .pp(s_pp), .vpp_req(s_vpp_req),
+        .a(s_a), .c(s_c), .re(s_re), .pgm(s_pgm), .pe(s_pe), .pp(s_pp), .vpp_req(s_vpp_req),
         .busy(s_busy), .done(s_done), .fail(s_fail), .rdata(s_rdata), .npulse(s_npulse));
 
     // JOB
@@ -165,11 +170,12 @@ module macro_job #(
     end
 
     // Pins: af_seq in the program phase, the read logic after it (af_seq is
-    // idle then, with pgm, pp and vpp_req low).
+    // idle then, with pgm, pe, pp and vpp_req low).
     assign a        = rd_phase ? rd_a  : s_a;
     assign c        = rd_phase ? 3'd0  : s_c;
     assign re       = rd_phase ? rd_re : s_re;
     assign pgm      = s_pgm;
+    assign pe       = s_pe;
     assign pp       = s_pp;
     assign vpp_req  = s_vpp_req;
     assign fail_any = (fail_cnt != 5'd0);
@@ -182,24 +188,25 @@ endmodule
 // rising edge, so the logic takes what the pins held 20 ns before the edge.
 module macro_job_cosim (
     input  wire [10:0] din,
-    output wire [27:0] dout
+    output wire [28:0] dout
 );
     wire [3:0] a;
     wire [2:0] c;
-    wire       re, pgm, pp, vpp_req, strobe, finished, fail_any, err_any;
+    wire       re, pgm, pe, pp, vpp_req, strobe, finished, fail_any, err_any;
     wire [4:0] fail_cnt;
     wire [7:0] err_cnt;
 
     // 10 MHz clock. The first pulse, 5.5 us, is 1.5 times the breakdown time at the lowest
     // oxide voltage of the slow corners (6.22 V); VPP waits 400 ns up and 500 ns down, for a
-    // supply of 60 ns time constant and the macro's own exit.
-    macro_job #(.T_SETUP(2), .T_VPP_UP(4), .P(55), .T_VPP_DOWN(5), .T_REC(1),
-                .T_READ(1), .T_RGAP(1)) u_job (
+    // supply of 60 ns time constant. PE waits 200 ns for the source lines (about 50 ns at the
+    // slow corner) and PGM 100 ns for the macro's exit chain.
+    macro_job #(.T_ADDR(1), .T_SETUP(2), .T_PE(1), .T_VPP_UP(4), .P(55), .T_VPP_DOWN(5),
+                .T_PE_OFF(1), .T_REC(1), .T_READ(1), .T_RGAP(1)) u_job (
         .clk(din[9]), .rst_n(din[8]), .do_i(din[7:0]),   // din[10]: the deck's kick
-        .a(a), .c(c), .re(re), .pgm(pgm), .pp(pp), .vpp_req(vpp_req),
+        .a(a), .c(c), .re(re), .pgm(pgm), .pe(pe), .pp(pp), .vpp_req(vpp_req),
         .strobe(strobe), .finished(finished), .fail_any(fail_any), .err_any(err_any),
         .fail_cnt(fail_cnt), .err_cnt(err_cnt));
 
-    assign dout = {a, c, re, pgm, pp, vpp_req, strobe, finished, fail_any, err_any,
+    assign dout = {a, c, re, pgm, pe, pp, vpp_req, strobe, finished, fail_any, err_any,
                    fail_cnt, err_cnt};
 endmodule
