@@ -37,7 +37,7 @@ Ra3 a3s a3 1k
 * RE: first read 220..260 ns, second read 300..360 ns (after the 50 ns power-up)
 Vre res 0 pwl(0 0 220n 0 220.2n {vdd} 260n {vdd} 260.2n 0 300n 0 300.2n {vdd} 360n {vdd} 360.2n 0)
 Rre res re 1k
-XDUT a0 a1 a2 a3 0 0 0 re 0 0 do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
+XDUT a0 a1 a2 a3 0 0 0 re 0 0 0 do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
 + p10_1=1 p10_3=1 p10_4=1 p10_6=1 p5_0=1 p5_2=1 p5_5=1 p5_7=1
 .control
 tran 20p 370n 0 0.5n uic

@@ -20,7 +20,7 @@ Biref 0 iref I = 10u*v(pwr)
 * one every 50 ns at address 0; reads 3 to 5 are averaged
 Vre res 0 pulse(0 {vdd} 220n 200p 200p 25n 50n)
 Rre res re 1k
-XDUT 0 0 0 0 0 0 0 re 0 0 do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
+XDUT 0 0 0 0 0 0 0 re 0 0 0 do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
 + p0_0=1 p0_1=1 p0_2=1 p0_3=1 p0_4=1 p0_5=1 p0_6=1 p0_7=1 rfil=1000
 
 .control

@@ -20,7 +20,7 @@ Vvdd vdd 0 pwl(0 0 50n {vdd})
 Vrb vrb 0 pwl(0 0 50n {vrb})
 Vpp vpp 0 pwl(0 0 50n {vread})
 Vmid vmid 0 pwl(0 0 50n {vread})
-XDUT 0 0 0 0 0 0 0 0 0 0 do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
+XDUT 0 0 0 0 0 0 0 0 0 0 0 do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
 + p0_0=1 p1_1=1 p2_2=1 p3_3=1 p4_4=1 p5_5=1 p6_6=1 p7_7=1 p8_0=1 p9_1=1 p10_2=1 p11_3=1
 + p12_4=1 p13_5=1 p14_6=1 p15_7=1
 * IREF off: the pin left to its own diode (no current into it)

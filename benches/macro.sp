@@ -44,8 +44,8 @@ aclks cntl d_clks osc_clks
 .model osc_clks d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=270
 +                     rise_delay=100p fall_delay=100p)
 
-* reset held for more than T_VPP_DOWN + 1 cycles, so every output of af_seq is known
-Vrst rst_src 0 pwl(0 0 799.9n 0 800.1n {vdd})
+* reset held for more than T_VPP_DOWN + T_PE_OFF + 2 cycles, so every output of af_seq is known
+Vrst rst_src 0 pwl(0 0 1199.9n 0 1200.1n {vdd})
 Rrst rst_src rst_a 1k
 abin [rst_a do7 do6 do5 do4 do3 do2 do1 do0]
 +    [a_rst a_do7 a_do6 a_do5 a_do4 a_do3 a_do2 a_do1 a_do0] adc12
@@ -64,15 +64,15 @@ af0 a_do0 d_clks NULL NULL d_do0 NULL ffs
 * SEQUENCER
 * one input vector, one output vector, MSB first (benches/macro_job.sv)
 ajob [d_kick d_clk d_rst d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0]
-+    [d_a3 d_a2 d_a1 d_a0 d_c2 d_c1 d_c0 d_re d_pgm d_pp d_vreq d_strobe d_fin
++    [d_a3 d_a2 d_a1 d_a0 d_c2 d_c1 d_c0 d_re d_pgm d_pe d_pp d_vreq d_strobe d_fin
 +     d_failany d_errany d_fc4 d_fc3 d_fc2 d_fc1 d_fc0
 +     d_ec7 d_ec6 d_ec5 d_ec4 d_ec3 d_ec2 d_ec1 d_ec0] job
 .model job d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_job.vvp"] delay=25n)
 
 * PINS
 * 1.2 V, 200 ps edges, then a kit buffer a pin
-about [e_a3 e_a2 e_a1 e_a0 e_c2 e_c1 e_c0 e_re e_pgm e_pp e_vreq e_strobe]
-+     [a3_d a2_d a1_d a0_d c2_d c1_d c0_d re_d pgm_d pp_d vreq_d strobe] dac12
+about [e_a3 e_a2 e_a1 e_a0 e_c2 e_c1 e_c0 e_re e_pgm e_pe e_pp e_vreq e_strobe]
++     [a3_d a2_d a1_d a0_d c2_d c1_d c0_d re_d pgm_d pe_d pp_d vreq_d strobe] dac12
 abstat [d_fin d_failany d_fc4 d_fc3 d_fc2 d_fc1 d_fc0] [fin failany fc4 fc3 fc2 fc1 fc0] dac12
 .model dac12 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-12
 +                       t_rise=200p t_fall=200p)
@@ -91,6 +91,7 @@ ade_c1 d_c1 e_c1 pindelay
 ade_c0 d_c0 e_c0 pindelay
 ade_re d_re e_re pindelay
 ade_pgm d_pgm e_pgm pindelay
+ade_pe d_pe e_pe pindelay
 ade_pp d_pp e_pp pindelay
 ade_vreq d_vreq e_vreq pindelay
 ade_strobe d_strobe e_strobe pindelay
@@ -103,6 +104,7 @@ adf_c1 e_c1 f_c1 pinhold
 adf_c0 e_c0 f_c0 pinhold
 adf_re e_re f_re pinhold
 adf_pgm e_pgm f_pgm pinhold
+adf_pe e_pe f_pe pinhold
 adf_pp e_pp f_pp pinhold
 adf_vreq e_vreq f_vreq pinhold
 adf_strobe e_strobe f_strobe pinhold
@@ -115,10 +117,11 @@ adx_c1 [d_c1 f_c1] x_c1 xor0
 adx_c0 [d_c0 f_c0] x_c0 xor0
 adx_re [d_re f_re] x_re xor0
 adx_pgm [d_pgm f_pgm] x_pgm xor0
+adx_pe [d_pe f_pe] x_pe xor0
 adx_pp [d_pp f_pp] x_pp xor0
 adx_vreq [d_vreq f_vreq] x_vreq xor0
 adx_strobe [d_strobe f_strobe] x_strobe xor0
-adchg [x_a3 x_a2 x_a1 x_a0 x_c2 x_c1 x_c0 x_re x_pgm x_pp x_vreq x_strobe] pin_moving or0
+adchg [x_a3 x_a2 x_a1 x_a0 x_c2 x_c1 x_c0 x_re x_pgm x_pe x_pp x_vreq x_strobe] pin_moving or0
 adgw [pin_moving] [gw] dac12
 .model pindelay d_buffer(rise_delay=20n fall_delay=20n)
 .model pinhold d_buffer(rise_delay=40n fall_delay=40n)
@@ -135,6 +138,7 @@ xbc1 c1 c1_d vdd 0 sg13g2_buf_1
 xbc0 c0 c0_d vdd 0 sg13g2_buf_1
 xbre re re_d vdd 0 sg13g2_buf_1
 xbpgm pgm pgm_d vdd 0 sg13g2_buf_1
+xbpe pe pe_d vdd 0 sg13g2_buf_1
 xbpp pp pp_d vdd 0 sg13g2_buf_1
 xbvreq vpp_req vreq_d vdd 0 sg13g2_buf_1
 
@@ -142,7 +146,7 @@ xbvreq vpp_req vreq_d vdd 0 sg13g2_buf_1
 
 * MACRO
 * every bit intact; bit (3, 3) breaks 35 times slower, so that it needs a second pulse
-XDUT a0 a1 a2 a3 c0 c1 c2 re pgm pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
+XDUT a0 a1 a2 a3 c0 c1 c2 re pgm pe pp do0 do1 do2 do3 do4 do5 do6 do7 vdd vpp vmid vrb iref 0 af_macro
 + t3_3=7u
 
 .control

@@ -1,4 +1,4 @@
-.subckt af_row SEL PGM SEN BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 D0 D1 D2 D3 D4 D5 D6 D7 VGL PBS VPP VMID VRB VSS
+.subckt af_row SEL PGM SEN BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 D0 D1 D2 D3 D4 D5 D6 D7 VGL PBS RL VPP VMID VRB VSS
 + prog0=0 prog1=0 prog2=0 prog3=0 prog4=0 prog5=0 prog6=0 prog7=0
 + rf0=300 rf1=300 rf2=300 rf3=300 rf4=300 rf5=300 rf6=300 rf7=300
 + tb0=200n tb1=200n tb2=200n tb3=200n tb4=200n tb5=200n tb6=200n tb7=200n ileak=0
@@ -6,7 +6,7 @@
 * DRIVERS
 XRD SEL PGM SEN GISO PWISO RDENB PARK VMID VRB VSS af_rowdrv
 XPS SEL PGM ON OFF ONB VMID VSS af_pgsel
-XSH ON OFF ONH ONHB VPP VMID VRB VSS af_vppshift
+XSH ON OFF ONH ONHB RL VPP VMID VRB VSS af_vppshift
 XWD ONH WL SELH VGL VPP VMID VSS af_wldrv
 
 * WELLS

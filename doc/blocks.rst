@@ -70,6 +70,55 @@ long channel; the on side's stays on too (gate VRB, source at VMID): about 2 uA 
 VMID to ground while in program. In read both inputs are low: both gates at VMID, no
 current; H latch: PMOS on VPP and isolated NMOS on VMID, so its low level is VMID.
 
+af_mode
+~~~~~~~
+
+Mode control in the VMID domain. The pins order every mode change, and af_mode only
+adds gates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Logic
+     - Drives
+   * - HOLD, HOLDB
+     - PGM_M VDDOK
+     - the seven address latches (closed while high)
+   * - PGW
+     - PGM_M PE_M VDDOK
+     - row drivers (well, GISO, sense hold), program selects of rows and columns, column decoder
+   * - PGS
+     - PGWD + PGM_M VDDOK (not ARM)
+     - source-line drivers (hold at V_SLC)
+   * - LEN
+     - PGW PLV
+     - limiter's 100 uA reference
+   * - PPW
+     - PP_M LEN VDDOK
+     - source-line feet
+   * - REW
+     - RE_M LATEOK (not PGS)
+     - read window
+
+PGWD is PGW through an exit chain of four gates with 4 um channels (10 to 23 ns over the
+corners, mode bench) and is held low while VDD is bad. ARM is set once PGWD has been high
+and cleared by PGM low, so PGS rises with PGM and falls the chain's delay after PE falls,
+while PGM is still high; the source lines then return to 0 after the selected row's well,
+GISO and sense hold. If PGM is dropped first, PGS still falls after PGW. PLV from the
+detector is a permissive only: it gates the limiter's reference and the pulse, and no
+program state depends on it. Until VDD is good (VDDOK from an inverter on VMID whose
+NMOS is gated by VDD) every output is low.
+
+af_alatch
+~~~~~~~~~
+
+Address latch of one pin in the VMID domain, after its input shifter. Both polarities are
+latched side by side (transmission gate, inverter, clocked keeper, output inverter), so Q
+and QB leave at the same depth. Open while HOLD is low (read); closed a few gates after
+PGM (0.6 to 1.2 ns, mode bench), so the address must be set before PGM and held while
+PGM is high.
+
 af_rowdrv
 ~~~~~~~~~
 

@@ -29,7 +29,7 @@ def array():
     rsel = " ".join(f"R{r}" for r in range(ROWS))
     ksel = " ".join(f"K{c}" for c in range(COLS))
     out = [HEAD,
-           f".subckt af_array {rsel} {ksel} PGS PGW PPW SEN {d} VGL PBS VPP VMID VRBIAS VSS",
+           f".subckt af_array {rsel} {ksel} PGS PGW PPW SEN {d} VGL PBS RL VPP VMID VRBIAS VSS",
            "+ " + bits_params()]
     for r in range(ROWS):
         bl = " ".join(f"BL{c}" for c in range(COLS))
@@ -37,7 +37,7 @@ def array():
         dr = " ".join(f"D{r}_{c}" for c in range(COLS))
         pr = " ".join(f"prog{c}={{p{r}_{c}}}" for c in range(COLS))
         tb = " ".join(f"tb{c}={{t{r}_{c}}}" for c in range(COLS))
-        out.append(f"XR{r} R{r} PGW SEN {bl} {sl} {dr} VGL PBS VPP VMID VRBIAS VSS af_row")
+        out.append(f"XR{r} R{r} PGW SEN {bl} {sl} {dr} VGL PBS RL VPP VMID VRBIAS VSS af_row")
         rf = " ".join(f"rf{c}={{rfil}}" for c in range(COLS))
         out.append(f"+ {pr} {rf}")
         out.append(f"+ {tb} ileak={{ileak}}")
@@ -45,7 +45,7 @@ def array():
     for c in range(COLS):
         out.append(f"* column {c}")
         out.append(f"XCA{c} K{c} PGW CON{c} COFF{c} CONB{c} VMID VSS af_pgsel")
-        out.append(f"XCS{c} CON{c} COFF{c} CONH{c} CONHB{c} VPP VMID VRBIAS VSS af_vppshift")
+        out.append(f"XCS{c} CON{c} COFF{c} CONH{c} CONHB{c} RL VPP VMID VRBIAS VSS af_vppshift")
         out.append(f"XBD{c} CONHB{c} BLD{c} VPP VMID VSS af_bldrv")
         out.append(f"RBL{c} BLD{c} BL{c} 17")
         out.append(f"XSD{c} SL{c} K{c} PGS PPW VMID VRBIAS VSS af_sldrv")
@@ -59,19 +59,21 @@ def macro():
     d = " ".join(f"D{r}_{c}" for r in range(ROWS) for c in range(COLS))
     rsel = " ".join(f"R{r}" for r in range(ROWS))
     ksel = " ".join(f"K{c}" for c in range(COLS))
-    pins = "A0 A1 A2 A3 C0 C1 C2 RE PGM PP " + " ".join(f"DO{c}" for c in range(COLS)) + " VDD VPP VMID VRBIAS IREF VSS"
+    pins = "A0 A1 A2 A3 C0 C1 C2 RE PGM PE PP " + " ".join(f"DO{c}" for c in range(COLS)) + " VDD VPP VMID VRBIAS IREF VSS"
     out = [HEAD,
            f".subckt af_macro {pins}",
            "+ " + bits_params()]
-    for n in ["A0", "A1", "A2", "A3", "C0", "C1", "C2", "RE", "PGM", "PP"]:
+    for n in ["A0", "A1", "A2", "A3", "C0", "C1", "C2", "RE", "PGM", "PE", "PP"]:
         out.append(f"XI{n} {n} {n}_M {n}_MB VDD VMID VSS af_inshift")
-    out.append(f"XRDEC A0_M A0_MB A1_M A1_MB A2_M A2_MB A3_M A3_MB VMID {rsel} VMID VSS af_rowdec")
-    out.append("XDET PLV VPP VMID VRBIAS VSS af_vppdet")
-    out.append("XMODE PGM_M PP_M RE_M PLV VDD PGS PGW PPW LEN REW VMID VSS af_mode")
-    out.append(f"XCDEC C0_M C0_MB C1_M C1_MB C2_M C2_MB PGW {ksel} VMID VSS af_coldec")
+    for n in ["A0", "A1", "A2", "A3", "C0", "C1", "C2"]:
+        out.append(f"XL{n} {n}_M {n}_MB {n}_L {n}_LB HOLD HOLDB VMID VSS af_alatch")
+    out.append(f"XRDEC A0_L A0_LB A1_L A1_LB A2_L A2_LB A3_L A3_LB VMID {rsel} VMID VSS af_rowdec")
+    out.append("XDET PLV RL VPP VMID VRBIAS VSS af_vppdet")
+    out.append("XMODE PGM_M PE_M PP_M RE_M PLV VDD PGS PGW PPW LEN REW HOLD HOLDB VMID VSS af_mode")
+    out.append(f"XCDEC C0_L C0_LB C1_L C1_LB C2_L C2_LB PGW {ksel} VMID VSS af_coldec")
     out.append("XRCTL REW SEN LAT PBS VRBIAS IREF VMID VSS af_rdctl")
     out.append("XLIM VGL IREF PBS LEN VPP VMID VRBIAS VSS af_limiter")
-    out.append(f"XARR {rsel} {ksel} PGS PGW PPW SEN {d} VGL PBS VPP VMID VRBIAS VSS af_array")
+    out.append(f"XARR {rsel} {ksel} PGS PGW PPW SEN {d} VGL PBS RL VPP VMID VRBIAS VSS af_array")
     out.append("+ " + pass_params())
     for c in range(COLS):
         dc = " ".join(f"D{r}_{c}" for r in range(ROWS))
