@@ -63,15 +63,15 @@ Ruk unk 0 1k
 
 * LIMITER AND DETECTOR
 XLIM vgl iref pbs len vpp vmid vrbias 0 af_limiter
-XDET plv vpp vmid vrbias 0 af_vppdet
+XDET plv rl vpp vmid vrbias 0 af_vppdet
 CPLV plv 0 5f
 
 * ROWS
 XR5 sel5 pgw unk bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7
-+ d5_0 d5_1 d5_2 d5_3 d5_4 d5_5 d5_6 d5_7 vgl pbs vpp vmid vrbias 0 af_row
++ d5_0 d5_1 d5_2 d5_3 d5_4 d5_5 d5_6 d5_7 vgl pbs rl vpp vmid vrbias 0 af_row
 + prog2=1 rf0={rf} rf1={rf} rf2={rf} rf3={rf} rf4={rf} rf5={rf} rf6={rf} rf7={rf}
 XR3 unk pgw unk bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7
-+ d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 d3_6 d3_7 vgl pbs vpp vmid vrbias 0 af_row
++ d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 d3_6 d3_7 vgl pbs rl vpp vmid vrbias 0 af_row
 + prog5=1 rf0={rf} rf1={rf} rf2={rf} rf3={rf} rf4={rf} rf5={rf} rf6={rf} rf7={rf}
 
 * COLUMNS
@@ -79,56 +79,56 @@ XR3 unk pgw unk bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7
 * Metal2, 25 fF each); the bit line's 17 ohm (1 um wide, 0.088 ohm/sq) is placed whole
 * between its driver and the rows, as for the farthest row
 XCA0 unk pgw con0 coff0 conb0 vmid 0 af_pgsel
-XCS0 con0 coff0 conh0 conhb0 vpp vmid vrbias 0 af_vppshift
+XCS0 con0 coff0 conh0 conhb0 rl vpp vmid vrbias 0 af_vppshift
 XBD0 conhb0 bld0 vpp vmid 0 af_bldrv
 RBL0 bld0 bl0 17
 XSD0 sl0 unk pgs ppw vmid vrbias 0 af_sldrv
 CBL0 bl0 0 25f
 CSL0 sl0 0 25f
 XCA1 unk pgw con1 coff1 conb1 vmid 0 af_pgsel
-XCS1 con1 coff1 conh1 conhb1 vpp vmid vrbias 0 af_vppshift
+XCS1 con1 coff1 conh1 conhb1 rl vpp vmid vrbias 0 af_vppshift
 XBD1 conhb1 bld1 vpp vmid 0 af_bldrv
 RBL1 bld1 bl1 17
 XSD1 sl1 unk pgs ppw vmid vrbias 0 af_sldrv
 CBL1 bl1 0 25f
 CSL1 sl1 0 25f
 XCA2 unk pgw con2 coff2 conb2 vmid 0 af_pgsel
-XCS2 con2 coff2 conh2 conhb2 vpp vmid vrbias 0 af_vppshift
+XCS2 con2 coff2 conh2 conhb2 rl vpp vmid vrbias 0 af_vppshift
 XBD2 conhb2 bld2 vpp vmid 0 af_bldrv
 RBL2 bld2 bl2 17
 XSD2 sl2 unk pgs ppw vmid vrbias 0 af_sldrv
 CBL2 bl2 0 25f
 CSL2 sl2 0 25f
 XCA3 unk pgw con3 coff3 conb3 vmid 0 af_pgsel
-XCS3 con3 coff3 conh3 conhb3 vpp vmid vrbias 0 af_vppshift
+XCS3 con3 coff3 conh3 conhb3 rl vpp vmid vrbias 0 af_vppshift
 XBD3 conhb3 bld3 vpp vmid 0 af_bldrv
 RBL3 bld3 bl3 17
 XSD3 sl3 unk pgs ppw vmid vrbias 0 af_sldrv
 CBL3 bl3 0 25f
 CSL3 sl3 0 25f
 XCA4 unk pgw con4 coff4 conb4 vmid 0 af_pgsel
-XCS4 con4 coff4 conh4 conhb4 vpp vmid vrbias 0 af_vppshift
+XCS4 con4 coff4 conh4 conhb4 rl vpp vmid vrbias 0 af_vppshift
 XBD4 conhb4 bld4 vpp vmid 0 af_bldrv
 RBL4 bld4 bl4 17
 XSD4 sl4 unk pgs ppw vmid vrbias 0 af_sldrv
 CBL4 bl4 0 25f
 CSL4 sl4 0 25f
 XCA5 k5 pgw con5 coff5 conb5 vmid 0 af_pgsel
-XCS5 con5 coff5 conh5 conhb5 vpp vmid vrbias 0 af_vppshift
+XCS5 con5 coff5 conh5 conhb5 rl vpp vmid vrbias 0 af_vppshift
 XBD5 conhb5 bld5 vpp vmid 0 af_bldrv
 RBL5 bld5 bl5 17
 XSD5 sl5 k5 pgs ppw vmid vrbias 0 af_sldrv
 CBL5 bl5 0 25f
 CSL5 sl5 0 25f
 XCA6 unk pgw con6 coff6 conb6 vmid 0 af_pgsel
-XCS6 con6 coff6 conh6 conhb6 vpp vmid vrbias 0 af_vppshift
+XCS6 con6 coff6 conh6 conhb6 rl vpp vmid vrbias 0 af_vppshift
 XBD6 conhb6 bld6 vpp vmid 0 af_bldrv
 RBL6 bld6 bl6 17
 XSD6 sl6 unk pgs ppw vmid vrbias 0 af_sldrv
 CBL6 bl6 0 25f
 CSL6 sl6 0 25f
 XCA7 unk pgw con7 coff7 conb7 vmid 0 af_pgsel
-XCS7 con7 coff7 conh7 conhb7 vpp vmid vrbias 0 af_vppshift
+XCS7 con7 coff7 conh7 conhb7 rl vpp vmid vrbias 0 af_vppshift
 XBD7 conhb7 bld7 vpp vmid 0 af_bldrv
 RBL7 bld7 bl7 17
 XSD7 sl7 unk pgs ppw vmid vrbias 0 af_sldrv

@@ -22,8 +22,10 @@ Vre red 0 pulse(0 {vread} 205n 200p 200p 60n 400n)
 Rre red re 1k
 XRC re sen lat pbs vrb iref vmid 0 af_rdctl
 XL vgl iref pbs pgm vpp vmid vrb 0 af_limiter
+* the shifters' read hold
+XDET plv rl vpp vmid vrb 0 af_vppdet
 XROW sel pgm sen bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7
-+ d0 d1 d2 d3 d4 d5 d6 d7 vgl pbs vpp vmid vrb 0 af_row
++ d0 d1 d2 d3 d4 d5 d6 d7 vgl pbs rl vpp vmid vrb 0 af_row
 + prog0=1 prog1=1 prog2=1 prog3=1 prog4=1 prog5=1 prog6=1 prog7=1
 + rf0=300 rf1={300*pow(rfil_read/300,1/7)} rf2={300*pow(rfil_read/300,2/7)} rf3={300*pow(rfil_read/300,3/7)}
 + rf4={300*pow(rfil_read/300,4/7)} rf5={300*pow(rfil_read/300,5/7)} rf6={300*pow(rfil_read/300,6/7)} rf7={rfil_read}
@@ -38,42 +40,42 @@ XSD5 sl5 k pgm pp vmid vrb 0 af_sldrv
 XSD6 sl6 k pgm pp vmid vrb 0 af_sldrv
 XSD7 sl7 k pgm pp vmid vrb 0 af_sldrv
 XCA0 k pgm con0 coff0 conb0 vmid 0 af_pgsel
-XCS0 con0 coff0 conh0 conhb0 vpp vmid vrb 0 af_vppshift
+XCS0 con0 coff0 conh0 conhb0 rl vpp vmid vrb 0 af_vppshift
 XBD0 conhb0 bl0 vpp vmid 0 af_bldrv
 CBL0 bl0 0 25f
 CSL0 sl0 0 25f
 XCA1 k pgm con1 coff1 conb1 vmid 0 af_pgsel
-XCS1 con1 coff1 conh1 conhb1 vpp vmid vrb 0 af_vppshift
+XCS1 con1 coff1 conh1 conhb1 rl vpp vmid vrb 0 af_vppshift
 XBD1 conhb1 bl1 vpp vmid 0 af_bldrv
 CBL1 bl1 0 25f
 CSL1 sl1 0 25f
 XCA2 k pgm con2 coff2 conb2 vmid 0 af_pgsel
-XCS2 con2 coff2 conh2 conhb2 vpp vmid vrb 0 af_vppshift
+XCS2 con2 coff2 conh2 conhb2 rl vpp vmid vrb 0 af_vppshift
 XBD2 conhb2 bl2 vpp vmid 0 af_bldrv
 CBL2 bl2 0 25f
 CSL2 sl2 0 25f
 XCA3 k pgm con3 coff3 conb3 vmid 0 af_pgsel
-XCS3 con3 coff3 conh3 conhb3 vpp vmid vrb 0 af_vppshift
+XCS3 con3 coff3 conh3 conhb3 rl vpp vmid vrb 0 af_vppshift
 XBD3 conhb3 bl3 vpp vmid 0 af_bldrv
 CBL3 bl3 0 25f
 CSL3 sl3 0 25f
 XCA4 k pgm con4 coff4 conb4 vmid 0 af_pgsel
-XCS4 con4 coff4 conh4 conhb4 vpp vmid vrb 0 af_vppshift
+XCS4 con4 coff4 conh4 conhb4 rl vpp vmid vrb 0 af_vppshift
 XBD4 conhb4 bl4 vpp vmid 0 af_bldrv
 CBL4 bl4 0 25f
 CSL4 sl4 0 25f
 XCA5 k pgm con5 coff5 conb5 vmid 0 af_pgsel
-XCS5 con5 coff5 conh5 conhb5 vpp vmid vrb 0 af_vppshift
+XCS5 con5 coff5 conh5 conhb5 rl vpp vmid vrb 0 af_vppshift
 XBD5 conhb5 bl5 vpp vmid 0 af_bldrv
 CBL5 bl5 0 25f
 CSL5 sl5 0 25f
 XCA6 k pgm con6 coff6 conb6 vmid 0 af_pgsel
-XCS6 con6 coff6 conh6 conhb6 vpp vmid vrb 0 af_vppshift
+XCS6 con6 coff6 conh6 conhb6 rl vpp vmid vrb 0 af_vppshift
 XBD6 conhb6 bl6 vpp vmid 0 af_bldrv
 CBL6 bl6 0 25f
 CSL6 sl6 0 25f
 XCA7 k pgm con7 coff7 conb7 vmid 0 af_pgsel
-XCS7 con7 coff7 conh7 conhb7 vpp vmid vrb 0 af_vppshift
+XCS7 con7 coff7 conh7 conhb7 rl vpp vmid vrb 0 af_vppshift
 XBD7 conhb7 bl7 vpp vmid 0 af_bldrv
 CBL7 bl7 0 25f
 CSL7 sl7 0 25f

@@ -1,16 +1,15 @@
 * STEP GUARD
-* The end of af_mode's delay and the program-level detector's switching (its hysteresis
-* is regenerative) are self-timed events: a 1.5 to 2 ns step across either found no
+* The end of af_mode's delay is a self-timed event: a 1.5 to 2 ns step across it found no
 * convergent time step in the whole macro. Btrack loads nothing; its charge swings while
 * the delay node crosses the inverter's threshold, while the inverter's output and the
-* gates behind it (DN, D, PGS, PGW) switch and while the detector's nodes pass their
-* thresholds, so the step is cut there.
+* gates behind it (DN, D, PGS, PGW) switch and while the detector's comparator nodes and
+* outputs pass mid-swing (a few nanoseconds each as VPP ramps), so the step is cut there.
 Btrack track 0 V = tanh((v(xdut.xmode.rc) - 0.45*v(vmid))/(0.1*v(vmid) + 0.01))
 + + tanh((v(xdut.xmode.so) - 0.1*v(vmid))/(0.05*v(vmid) + 0.01))
 + + tanh((v(xdut.xmode.so) - 0.9*v(vmid))/(0.05*v(vmid) + 0.01))
-+ + tanh((v(xdut.xdet.q) - 0.5)/0.15) + tanh((v(xdut.xdet.q) - 1.2)/0.4)
-+ + tanh((v(vpp) - v(xdut.xdet.n2) - 1)/0.3)
-+ + tanh((v(xdut.xdet.r) - 0.5*v(vmid))/(0.1*v(vmid) + 0.01))
++ + tanh((v(xdut.xdet.r1) - 0.5*v(vmid))/(0.1*v(vmid) + 0.01))
++ + tanh((v(xdut.xdet.r2) - 0.5*v(vmid))/(0.1*v(vmid) + 0.01))
++ + tanh((v(xdut.rl) - 0.5*v(vmid))/(0.1*v(vmid) + 0.01))
 + + tanh((v(xdut.plv) - 0.5*v(vmid))/(0.1*v(vmid) + 0.01))
 + + tanh((v(xdut.xmode.so) - 0.5*v(vmid))/(0.1*v(vmid) + 0.01))
 + + tanh((v(xdut.xmode.dn) - 0.5*v(vmid))/(0.1*v(vmid) + 0.01))

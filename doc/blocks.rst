@@ -36,9 +36,28 @@ word line to MP1a: 1 mA in the bit (ratio 10).
 af_vppdet
 ~~~~~~~~~
 
-Program-level detector. PLV (0 or VMID) is high while VPP - VMID is above about 2 V; at
-the read level (VPP = VMID) it is low and the block draws leakage only, since its
-H-domain part then has no voltage across it.
+Supply-level detector, two outputs at VMID level:
+
+- RL is high while VPP - VMID is under about 1 V: it is the read hold of the 24 VPP
+  shifters (their HOLD input).
+- PLV is high once VPP - VMID passes about 2 V: a permissive for the limiter's reference
+  and the pulse, never a mode.
+
+Each output has a crossing of its own, built alike. A resistor from VPP (rhigh over the
+VPP n-well) holds the crossing's top node at VPP, so in read, where VPP = VMID, no
+H-domain node of the block floats. A PMOS gated by VMID, in its own n-well, conducts once
+VPP - VMID passes its threshold. PLV's crossing has a PMOS diode above it, so its
+threshold is two. The PMOS's drain goes into a stack of two NMOS diodes, which keeps it
+0.6 V over ground with no current, so the crossing PMOS never has VMID + Vt across it. A
+mirror of the lower diode pulls a comparator node down against a long PMOS load on VMID.
+Skewed inverters (trip near 0.8 V) give RL and PLV. A capacitor across RL's resistor, and
+one from VPP to PLV's diode node, make both crossings follow a 60 ns supply ramp in
+either direction. Nothing feeds back, so both outputs follow the supply smoothly. No node
+at the crossings has a gate on a ramping rail, so PLV stays low through the power-up.
+
+Current flows only while VPP > VMID. In read the block leaks 0.45 to 2.6 nA at 125 C
+and 3.6 V (scratch runs of the block alone, every process corner), against 0.25 to
+0.49 nA for the detector it replaces.
 
 af_sldrv
 ~~~~~~~~
@@ -52,23 +71,39 @@ is intact; after breakdown the 1 mA lifts SL to the clamp.
 af_vppshift
 ~~~~~~~~~~~
 
-L-to-H level shifter, cross-coupled and stacked. IN, INB: VMID-level inputs,
-complementary in program and both low in read (af_pgsel), so that in read no stack
-conducts. OUT, OUTB: H-domain outputs, VMID..VPP; IN high gives OUT = VPP, OUTB = VMID.
-It takes its state while VPP = VMID (the program path takes its state before VPP ramps,
-and the pulse itself acts on the source line), and holds it as VPP ramps. Every device
-sees at most about VPP - VMID (3.4 V at the high corners), bulk included: MN1/MN2 (L
-domain, bulk on substrate) pull the inner nodes E1/E2 to 0; MPC1/MPC2, stacked PMOS
-with own n-wells at their sources, pass the pull down to the H latch. Their gates G1/G2
-are at VRB on the side whose input is high (a strong pull from the first millivolts of
-the ramp, so the latch takes the input's state) and at VMID on the other side; G1/G2
-come from inverters on the VMID and VRB rails; MKP1/MKP2, keepers: PMOS from the inner
-node to VMID, gated by the input, hold the off side's inner node at VMID (never higher),
-so MN1/MN2 never see more than VMID. The off side's MPC stays on (gate VMID, source
-VPP): a static current of about 5 uA from VPP into VMID while VPP > VMID, set by MPC's
-long channel; the on side's stays on too (gate VRB, source at VMID): about 2 uA from
-VMID to ground while in program. In read both inputs are low: both gates at VMID, no
-current; H latch: PMOS on VPP and isolated NMOS on VMID, so its low level is VMID.
+L-to-H level shifter, cross-coupled and stacked, with a read hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - level
+     - meaning
+   * - IN, INB
+     - VMID
+     - from af_pgsel: complementary in program, both low in read
+   * - OUT, OUTB
+     - VMID..VPP
+     - IN high gives OUT = VPP, OUTB = VMID
+   * - HOLD
+     - VMID
+     - af_vppdet's RL: high at the read level
+
+MN1/MN2 (L domain, bulk on substrate) pull the inner nodes E1/E2 to 0. MPC1/MPC2, stacked
+PMOS in n-wells of their own on the latch nodes, pass the pull to the H latch (PMOS on
+VPP, isolated NMOS on VMID, so its low level is VMID). The keepers MKP1/MKP2 hold the
+inner node of the side whose input is low at VMID, so MN1/MN2 never see more than VMID.
+
+The stacked PMOS gates are G1 = NOR(IN, HOLD) and G2 = NOR(INB, HOLD), between the VMID
+and VRB rails: VRB (on) when the input or the hold is high, else VMID. In read both
+inputs are low and HOLD is high, so both stacked PMOS are on and hold both latch nodes at
+VMID through the keepers. No current flows, since VPP = VMID. At program entry, still at
+the read level, the selected side's input pulls its latch node under VMID while the other
+stays held at VMID, so the latch resolves the right way as VPP ramps. Once VPP - VMID
+passes about 1 V, HOLD falls and the cell acts as before: the off side's stacked PMOS has
+its gate at VMID and its source at VPP and passes about 5 uA from VPP into VMID through
+the keeper. The on side's passes about 2 uA from VMID to ground. HOLD must fall before a
+latch node can reach VRB + 3.63 V, at VPP near 5.4 V (README, shifter bench).
 
 af_rowdrv
 ~~~~~~~~~

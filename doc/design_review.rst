@@ -2,11 +2,11 @@ Design review
 =============
 
 Findings of the plan's design review (R1 to R10), of its second round against the
-first whole circuit (R11 to R20), of the review of that revision (R21 to R25) and the
-four cases of the second reading of the netlists. Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. Runs
-are on schematic netlists with estimated wire loads; "CI run" means the last full
-``.ci/run``, "scratch" a deck outside signoff.
+first whole circuit (R11 to R20), of the review of that revision (R21 to R25), two of
+the mended program path (R26, R40) and the four cases of the second reading of the
+netlists. Each row gives the failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. Runs are on schematic netlists with estimated
+wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside signoff.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +142,16 @@ are on schematic netlists with estimated wire loads; "CI run" means the last ful
      - minor
      - dummy pull-up 0.8 of a real one, extra 0.3 uA from its F
      - read0 20 samples at fs_hot, lowest margin 0.45 V
+   * - R26
+     - The VPP shifter takes its state from floating latch nodes: wrong state at ss_cold, no breakdown
+     - serious
+     - read hold: each stacked PMOS gate is NOR(input, HOLD) between VMID and VRB, HOLD being af_vppdet's RL
+     - shifter bench: latch nodes within 3.6 mV of VMID in read, selected BL at VPP at every corner; program bench at ss_cold breaks the oxide (scratch tree with af_row's RL port)
+   * - R40
+     - R26's hold overstresses every shifter at program VPP without PGM
+     - serious
+     - RL returns both gates to VMID once VPP - VMID passes about 1 V; no regenerative element in the detector
+     - shifter bench: RL falls with VPP at least 0.56 V under VRB + 3.63 V; shifters' largest terminal voltage with VPP raised under PGM low 3.605 V
    * - case 2
      - Reset in the middle of a pulse
      - serious

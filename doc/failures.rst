@@ -352,3 +352,62 @@ whole circuit; later ones from the mends of the program path.
    those nodes within 0.08 V of 0, but that stress run stopped at the first breakdown.
    At a 3.6 V read supply X rests near VMID in read while F of a broken bit is at 0 V,
    so X - F settles at 3.58 V (ff_hot) and 3.59 V (sf_cold), over 3.5 V, in cut decks.
+49. **Read hold of the VPP shifters: the latch takes its state at ss_cold** (mends entry
+   38). af_vppshift now drives each stacked PMOS gate from NOR(input, HOLD) between VMID
+   and VRB, HOLD being af_vppdet's new output RL, high at the read level. In read both
+   stacked PMOS are on and hold both latch nodes at VMID through the keepers. Shifter
+   bench, every corner and ss at 125 C, ff at -40 C: latch nodes within 3.6 mV of VMID in
+   read, selected BL at VPP and unselected at VMID at program level; the old cell in the
+   same bench left the latch nodes 0.25 to 0.62 V off VMID and at ss_cold its selected BL
+   stayed at VMID. Program bench in a scratch tree with af_row's RL port added, ss_cold:
+   the oxide breaks 2.52 us after PP rises, 0.869 / 0.850 mA (300 ohm / 1 kOhm).
+50. **The detector's RL fell late in the 60 ns supply ramp** (af_vppdet alone, every
+   corner): a PMOS gated by VMID, 10 um long, as the sensor, with the old two-cascode
+   crossing, switched at 0.8 to 1.2 V of VPP - VMID in DC but at 2.2 to 2.9 V in the ramp,
+   past the 2.0 V (ff_hot) where a held latch node reaches VRB + 3.63 V. Cause: at the
+   threshold the sensor carries 50 to 100 nA, and the crossing's inner nodes had to swing
+   1.2 to 1.4 V first: the top node sat a threshold under VMID (a diode keeper), the second
+   cascode's node at VRB - Vtn; each carries an n-well of about 16 fF. Fix: a resistor from
+   VPP holds the top node at VPP in read; the crossing PMOS drains into two NMOS diodes,
+   which keep it 0.6 V over ground, so no second cascode is needed; a capacitor across the
+   resistor. RL now falls at 1.25 to 1.50 V in the ramp (shifter bench).
+51. **RL low and PLV at 1.3 to 1.5 V early in the power-up** (af_vppdet alone, every
+   corner). Cause: the comparator nodes lag VMID while it ramps: their long PMOS loads are
+   weak under 1.5 V and draw their channel charge from them. Fix: 14 fF from each
+   comparator node to VMID and first inverters that trip near 0.8 V. Shifter bench: PLV
+   at most 0.39 V in the power-up, RL at most 0.28 V under VMID once VMID is over 1 V.
+   The old detector's fault of entry 46 (node Q riding up with VRB through MQD's 40 um
+   channel) has no counterpart: no crossing node has a gate on a ramping rail.
+52. **PLV's threshold spread 0.9 to 3.4 V** (af_vppdet alone, DC, VMID 2.7 to 3.6 V): set
+   by a current through the rhigh resistor (480 kOhm at tt, 290k at ff_hot, 700k at
+   ss_cold), PLV rose at 0.9 to 3.1 V; with three PMOS thresholds in series, at 1.7 to
+   3.4 V, above the 3.2 V that ss_cold reaches at program level. Fix: two thresholds (a
+   PMOS diode over the crossing PMOS) and a comparator that trips at a small current:
+   1.0 to 2.4 V in DC.
+53. **PLV's diode node forward-biased the VPP well by 0.51 V as the supply fell**
+   (shifter bench, ss_cold): the node between the diode and the crossing PMOS stayed a
+   threshold over VMID while VPP fell to it. An isolated NMOS diode in place of the PMOS
+   diode sat a threshold under its own p-well on VMID in read (0.85 V forward in the
+   power-up). Fix: the PMOS diode, and 14 fF from VPP to that node: 0.024 V at most.
+54. **The shifter's inner node kicked over VMID as PGM rose** (shifter bench, 3.6 V read
+   supply): 3.73 V (ff_hot) and 3.75 V (sf_cold) on MN1, drain to source. Cause:
+   af_pgsel's output rises in 0.1 ns and first kicks IN to -0.09 V; the keeper's channel
+   charge and MN1's overlap push E1 up before MN1 turns on. Fix: 45 fF on each input, the
+   keepers 0.6 um, the pull-downs 1 um, 18 fF on each inner node: 3.626 V at most, IN at
+   -0.03 V.
+55. **The shifter's gates rose 60 mV over VMID as HOLD rose** (shifter bench, ff_hot, the
+   read level after VPP was raised with PGM low: 3.64 V on a hold NMOS, drain to bulk).
+   Cause: HOLD's 2.5 ns edge coupled through the hold devices into G1/G2 while the 1 um
+   series PMOS weakened. Fix: series PMOS 2 um, hold NMOS 1 um, RL's driver 2 um (4 ns
+   edges): 3.605 V.
+56. **Open: the latch's isolated NMOS forward-biased at program entry at the read level**
+   (shifter bench): from PGM's rise until HOLD falls, and again from VPP's return until
+   PGM falls, the selected side's latch node sits under VMID by 0.22 V (fs_hot) to 0.58 V
+   (sf_cold), drain to p-well of MN3/MN4 (old cell in the same bench: 0.46 to 0.81 V).
+   Cause: with VPP = VMID the latch takes its state only by pulling one node under VMID,
+   and MN4, its gate at VMID, carries the stacked PMOS's current only that far under.
+   MN3/MN4 four times wider gained 0.04 V (sf_cold). Open.
+57. **Open: the shifters' latch nodes lag VMID in the power-up** (shifter bench): 0.62 to
+   0.91 V forward on MN3/MN4 and on MPC's drain, 15 to 41 ns into the 50 ns ramp (old cell:
+   0.62 to 0.97 V). The hold acts only once VMID - VRB passes a threshold, late in the ramp
+   at ss_cold. Entry 47's class, judged by the well's peak current (R31). Open.

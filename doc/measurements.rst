@@ -24,6 +24,9 @@ prints the figures of the stress rows. Each figure is a maximum over every time 
   ``max(|Vg - Vd|, |Vg - Vs|, |Vg - Vb|)``.
 - With ``--breakdown-settle S`` the S seconds after each filament's breakdown are left
   out of ``fwd_max_v`` and judged apart as ``fwd_bd_max_v``.
+- With ``--device GLOB`` (repeatable) ``hv_max_v`` and ``fwd_max_v`` judge only the hv
+  devices whose instance path matches, such as ``xsh*`` for the shifters of the shifter
+  bench; the bench renames the figures it prints.
 - Each figure prints a second line, ``worst: device ... terminals d-s at ... s``, with the
   higher terminal first. It holds no ``=``, so signoff reads only the figure.
 - Node names follow ngspice (``x2.x1.n`` for net ``n`` in ``x1`` in ``x2``). A node

@@ -597,6 +597,11 @@ def run(args):
 
     subckts, top, globals_ = parse_netlist(netlist, search)
     hv, antifuses, filaments = flatten(subckts, top, globals_, args.antifuse_cell.lower())
+    if args.device:
+        patterns = [p.lower() for p in args.device]
+        hv = [h for h in hv if any(fnmatch.fnmatchcase(h[0], p) for p in patterns)]
+        if not hv:
+            raise StressError(f"--device {' '.join(args.device)} matches no hv device")
     if {"hv_max_v", "fwd_max_v"} & set(figures) and not hv:
         raise StressError(f"no sg13_hv_nmos/sg13_hv_pmos device in {netlist}")
     if {"unsel_ox_max_v", "intact_ox_max_v"} & set(figures) and not antifuses:
@@ -660,6 +665,9 @@ def main(argv=None):
     ap.add_argument("--selected", action="append",
                     help="instance path (or glob) of the selected bit(s), e.g. "
                          "xmacro.xarr.xr5.xb5")
+    ap.add_argument("--device", action="append",
+                    help="judge hv_max_v and fwd_max_v on the hv devices whose instance path "
+                         "matches this glob only, e.g. 'xsh*' or 'xdet.*'; repeat for several")
     ap.add_argument("--intact-all", action="store_true",
                     help="treat every antifuse as intact (benches with no filament)")
     ap.add_argument("--window", nargs=2, type=float, metavar=("T0", "T1"), action="append",

@@ -209,6 +209,23 @@ def test_hierarchy_port_not_named_inside(tmp_path):
     assert abs(val - 4.9) < 1e-6 and (dev, pair) == ("x2.x1.xm1", "d-b")
 
 
+@pytest.mark.parametrize("pattern, expect, dev, pair", [
+    ("x2.xm2", 0.5, "x2.xm2", "d-g"),
+    ("X2.X1.*", 3.9, "x2.x1.xm1", "g-b"),
+    ("xlone", 0.1, "xlone", "d-g")])
+def test_device_glob_restricts_devices(tmp_path, pattern, expect, dev, pair):
+    # x2.xm2: d = x2.mid 0.5, g = s = 0, b = vw 0.1; xlone: d = vw 0.1, the rest at 0
+    raw = write_raw(tmp_path / "h.raw", [0, 1e-9], HIER_WAVES)
+    val, got_dev, got_pair, t = figure(run(*hier_args(raw), "--device", pattern), "hv_max_v")
+    assert abs(val - expect) < 1e-6
+    assert (got_dev, got_pair) == (dev, pair)
+
+
+def test_device_glob_matches_nothing(tmp_path):
+    raw = write_raw(tmp_path / "h.raw", [0, 1e-9], HIER_WAVES)
+    fails(run(*hier_args(raw), "--device", "xnone*"), "--device", "no hv device")
+
+
 def test_include_needs_path(tmp_path):
     raw = write_raw(tmp_path / "h.raw", [0, 1e-9], HIER_WAVES)
     p = run("--figure", "hv_max_v", "--netlist", case("hier", "top.sp"), "--raw", str(raw),

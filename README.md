@@ -49,7 +49,8 @@ How the macro works, by mode:
   multiplexer latches the data as LAT falls, before SEN parks S; DO holds it.
 - Program: PGM high at the read level selects the row and column; the H domain takes
   its state while VPP = VMID; then the program supply ramps VPP to 6.6 V and VMID to
-  3.3 V. The selected word line carries VGL, the gate voltage of the limiter's mirror,
+  3.3 V. In read af_vppdet's RL holds both latch nodes of every VPP shifter at VMID.
+  It lets go once VPP - VMID passes about 1 V, so the latch keeps the state it took. The selected word line carries VGL, the gate voltage of the limiter's mirror,
   so MP1a limits the fuse current to 1 mA inside the bit. PP turns on the selected
   column's source-line foot: only then does the oxide see VPP and break. For the rest
   of program mode the source lines sit at V_SLC, VMID - 0.3 V, so that programmed bits
@@ -131,6 +132,44 @@ the oxide never breaks in the program and stress benches (doc/failures.rst, entr
 and the macro job was cut at 20 minutes at every corner. The
 worst device and instant of each miss are in `signoff/pending`; every read_stress miss
 lies 55 to 67 ns into the power-up.
+
+### Shifter bench
+
+`benches/shifter.sp`: one selected and one unselected column path and a selected row
+path (1 pF word line, af_limiter) under af_vppdet's hold, through the power-up, program
+entry at the read level, the program supply's 60 ns ramp, exit, and VPP raised to
+program level with PGM low. Runs of `signoff sim ... shifter` on this commit, one a
+corner (ss at 125 C and ff at -40 C through `--at temp`). The stress figures come from
+`scripts/stress.py --device` on the run.
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss, 125 C | ff, -40 C |
+|---|---|---|---|---|---|---|---|
+| latch nodes off VMID in read, mV | 0.25 | 0.52 | 0.29 | 0.12 | 3.6 | 0.65 | 0.14 |
+| selected BL at program level, V | 6.60 | 6.27 | 6.93 | 6.27 | 6.93 | 6.27 | 6.93 |
+| unselected BL at program level, V | 3.30 | 3.07 | 3.40 | 3.20 | 3.53 | 3.07 | 3.40 |
+| selected WL under VPP (VGL), V | 2.73 | 2.73 | 2.82 | 2.42 | 3.24 | 3.06 | 2.31 |
+| VPP - VMID where RL falls, V | 1.38 | 1.50 | 1.25 | 1.36 | 1.35 | 1.39 | 1.33 |
+| VRB + 3.63 V less VPP as RL falls, V | 0.75 | 0.97 | 0.75 | 0.56 | 1.14 | 1.09 | 0.66 |
+| VPP - VMID where RL rises, V | 0.61 | 0.74 | 0.37 | 0.80 | 0.34 | 0.35 | 0.70 |
+| VPP - VMID where PLV rises, V | 1.92 | 2.19 | 1.58 | 1.91 | 1.80 | 1.82 | 1.89 |
+| VPP - VMID where PLV falls, V | 2.33 | 2.30 | 1.68 | 2.37 | 1.92 | 1.73 | 2.72 |
+| shifters, largest voltage between terminals, V | 3.356 | 3.199 | 3.624 | 3.623 | 3.591 | 3.200 | 3.626 |
+| the same, VPP raised with PGM low, V | 3.356 | 3.197 | 3.605 | 3.600 | 3.590 | 3.197 | 3.600 |
+| detector, largest voltage between terminals, V | 3.308 | 3.072 | 3.600 | 3.600 | 3.534 | 3.072 | 3.600 |
+| shifters, forward bias after the power-up, V | 0.469 | 0.308 | 0.393 | 0.582 | 0.278 | 0.347 | 0.492 |
+| shifters, forward bias in the power-up, V | 0.840 | 0.910 | 0.627 | 0.885 | 0.619 | 0.620 | 0.855 |
+| detector, forward bias, V | 0.008 | 0.008 | 0.014 | 0.024 | 0.006 | 0.007 | 0.011 |
+| PLV in the power-up, V | 0.31 | 0.39 | 0.19 | 0.38 | 0.21 | 0.26 | 0.32 |
+| RL under VMID, 30 to 100 ns, V | 0.07 | 0.26 | 0.07 | 0.06 | 0.17 | 0.28 | 0.05 |
+| detector current at program level, uA | 10.1 | 7.8 | 14.9 | 9.6 | 11.3 | 8.2 | 13.4 |
+| detector current in read, 1.5 us after a ramp, nA | 3.7 | 2.7 | 5.5 | 4.9 | 3.8 | 3.7 | 5.1 |
+
+RL falls during the ramp later than its DC threshold (0.45 to 1.06 V over the corners and
+a VMID of 2.7 to 3.6 V, scratch runs of the detector alone), and PLV falls early as VPP
+falls (its diode node follows VPP through a capacitor). Every shifter figure over 3.6 V
+is a kick of af_pgsel's output edge at a 3.6 V read supply. The forward bias after the
+power-up lies at program entry and exit at the read level (doc/failures.rst, entry 56).
+The power-up's is entry 57. Each run takes 18 to 29 seconds.
 
 ## Time per run
 
