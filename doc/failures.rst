@@ -411,3 +411,36 @@ whole circuit; later ones from the mends of the program path.
    0.91 V forward on MN3/MN4 and on MPC's drain, 15 to 41 ns into the 50 ns ramp (old cell:
    0.62 to 0.97 V). The hold acts only once VMID - VRB passes a threshold, late in the ramp
    at ss_cold. Entry 47's class, judged by the well's peak current (R31). Open.
+58. **The exit chain kicked its own nodes past the rails** (modepath bench, tt): 4.01 V
+   drain to source on the chain's first NMOS as PE rose. The first chain, four inverters
+   with 4 um channels and no capacitors, took its delay from the channels' own charge, and
+   as each device turned on half of that charge coupled into its drain: PGW's 1 ns edge
+   lifted the first node 0.7 V over VMID, the later ones fell 0.2 to 0.3 V under ground.
+   Fix: minimum-length narrow gates, each node loaded by a 150 fF MIM capacitor: kicks
+   under 3 mV and 8.3 to 14.8 ns for the four stages (scratch runs of the chain alone at
+   ss, ff, sf and fs), exit delay 8.7 to 10.8 ns in the mode bench.
+59. **The limiter pulled every word line under VMID as the program supply fell**
+   (modepath bench, tt): with LEN = PGW PLV the 100 uA ran until PLV fell; once VPP - VMID
+   was under the mirror's drop, VGL fell to 2.44 V against VMID at 3.3 V, the selected
+   word line with it, and the unselected row's word line through its pass device (gate at
+   VMID): 2.48 V, and 0.89 V forward on the pass device's drain. Fix: LEN = PPW, so the
+   reference flows only while PP is high, and VGL is left to the mirror's diode and its
+   weak pull-up from the end of the pulse, before the supply falls; the stress bench
+   judges that exit.
+60. **Every row latch took the selected state when the supply rose under PGM low**
+   (modepath bench, tt): both word lines at 5.28 V on an undriven VGL at VPP = 6.6 V. With
+   both inputs low, the read hold released both sides of the latch at once, and it
+   resolved as it pleased (the columns happened to resolve the other way). Fix: OUT's side
+   of af_vppshift is held (G2 = NOT IN) whenever IN is low, at any VPP; only OUTB's side is
+   released above the read level. Same bench: no wrong level, the unselected word line
+   0.75 V under VPP at most, in the first microseconds of the power-up (wl10_drop_v).
+61. **Open: GISO overshoots VMID at program entry** (modepath bench, tt): 3.93 V drain to
+   bulk on row 5's GISO transmission gate MNG1 as PE rises, GISO 0.63 V over VMID while the
+   row's 2 pF well rises under the isolation devices' gates. The review's R34 had it from
+   the stress bench off the corner grid. Open: a bounded slope on GISO's driver, or no
+   device on the substrate at GISO's drain.
+62. **HOLD followed VMID up in the power-up** (mode bench, sf_cold): 0.81 V with VDD absent,
+   counted at first in the power-up figure of the mode lines. Cause: HOLD is two gates
+   behind PGM_M and VDDOK, and follows VMID through their subthreshold ramp before VDDOK is
+   defined. It closes only the address latches, which open again once VDDOK is low, so it
+   is printed apart (hold_powerup_v) and the row keeps to the mode lines it was defined on.
