@@ -94,16 +94,18 @@ PMOS in n-wells of their own on the latch nodes, pass the pull to the H latch (P
 VPP, isolated NMOS on VMID, so its low level is VMID). The keepers MKP1/MKP2 hold the
 inner node of the side whose input is low at VMID, so MN1/MN2 never see more than VMID.
 
-The stacked PMOS gates are G1 = NOR(IN, HOLD) and G2 = NOR(INB, HOLD), between the VMID
-and VRB rails: VRB (on) when the input or the hold is high, else VMID. In read both
-inputs are low and HOLD is high, so both stacked PMOS are on and hold both latch nodes at
-VMID through the keepers. No current flows, since VPP = VMID. At program entry, still at
-the read level, the selected side's input pulls its latch node under VMID while the other
-stays held at VMID, so the latch resolves the right way as VPP ramps. Once VPP - VMID
-passes about 1 V, HOLD falls and the cell acts as before: the off side's stacked PMOS has
-its gate at VMID and its source at VPP and passes about 5 uA from VPP into VMID through
-the keeper. The on side's passes about 2 uA from VMID to ground. HOLD must fall before a
-latch node can reach VRB + 3.63 V, at VPP near 5.4 V (README, shifter bench).
+The stacked PMOS gates are G1 = NOR(IN, HOLD) and G2 = NOT IN, between the VMID and VRB
+rails: VRB (on) or VMID (off). In read both inputs are low and HOLD is high, so both
+stacked PMOS are on and hold both latch nodes at VMID through the keepers. No current
+flows, since VPP = VMID. At program entry, still at the read level, the selected side's
+input pulls its latch node under VMID while the other stays held at VMID, so the latch
+resolves the right way as VPP ramps. Once VPP - VMID passes about 1 V, HOLD falls and G1
+returns to VMID, so OUTB can rise to VPP. OUT's side stays held at VMID whenever IN is
+low, at any VPP: with both sides released, the supply raised under PGM low left every row
+latch in the selected state (doc/failures.rst, entry 60). In program the off side's
+stacked PMOS has its gate at VMID and its source at VPP and passes about 5 uA from VPP
+into VMID through the keeper; the on side's passes about 2 uA from VMID to ground. HOLD
+must fall before OUTB can reach VRB + 3.63 V, at VPP near 5.4 V (README, shifter bench).
 
 af_mode
 ~~~~~~~

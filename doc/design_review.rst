@@ -2,9 +2,9 @@ Design review
 =============
 
 Findings of the plan's design review (R1 to R10), of its second round against the
-first whole circuit (R11 to R20), of the review of that revision (R21 to R25), two of
-the mended program path (R26, R40) and the four cases of the second reading of the
-netlists. Each row gives the failing case, its severity, the fix or the reason for
+first whole circuit (R11 to R20), of the review of that revision (R21 to R25), of the
+mended program path and its check (R26 to R40) and the four cases of the second reading
+of the netlists. Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Runs are on schematic netlists with estimated
 wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside signoff.
 
@@ -70,8 +70,8 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
    * - R11, case 1
      - Selected well forward-biases its fuse nodes as SL drops at exit
      - serious
-     - af_mode: PGS rises before and falls after PGW by a real delay (14 to 42 ns, at least four well fall times)
-     - mode bench tau_exit_ns (row mode_exit_delay) at five corners; stress fwd_max_v 0.81 V at tt, in the power-up, not at mode exit (bench run, pending)
+     - the pins order entry (PGM, then PE a counted time later); at exit PE falls first and a chain of four gates in af_mode returns the source lines to 0 (R30, R36)
+     - mode bench tau_exit_ns (row mode_exit_delay) at five corners; stress fwd_max_v (row stress_forward_bias, pending)
    * - R12
      - VMID latches power before VDD, row 0 enters program
      - serious
@@ -130,8 +130,8 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
    * - R23
      - Intact oxide 3.3 V after PGM falls
      - serious
-     - array leaves program once PLV falls, while PGM is high (af_mode latch)
-     - mode bench exit_after_plv_ns about 1 ns; read_stress from PGM fall 1.07 V at tt and 1.22 V at ff_hot (bench runs)
+     - superseded by R36: the exit is ordered by PE's fall inside PGM, no longer by PLV
+     - read_stress from PGM's fall (row read_intact_oxide)
    * - R24
      - Bit-line driver drop outside the mirror
      - serious
@@ -145,8 +145,73 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
    * - R26
      - The VPP shifter takes its state from floating latch nodes: wrong state at ss_cold, no breakdown
      - serious
-     - read hold: each stacked PMOS gate is NOR(input, HOLD) between VMID and VRB, HOLD being af_vppdet's RL
-     - shifter bench: latch nodes within 3.6 mV of VMID in read, selected BL at VPP at every corner; program bench at ss_cold breaks the oxide (scratch tree with af_row's RL port)
+     - read hold: stacked PMOS gates NOR(IN, HOLD) and NOT IN between VMID and VRB, HOLD being af_vppdet's RL
+     - shifter bench: latch nodes within 3.6 mV of VMID in read, selected BL at VPP at every corner (with G2 = NOR(INB, HOLD)); program bench at ss_cold breaks the oxide (scratch tree); program at ss_cold in CI
+   * - R27
+     - The array enters program without PGM (VPP raised, PP, power-up)
+     - serious
+     - PGW = PGM PE VDDOK and PGS from PGM; PLV only gates the pulse and the limiter's reference; OUT's side of every VPP shifter held whenever its input is low (failures, entry 60)
+     - modepath bench (rows mode_path_order, mode_path_hv_stress) and mode bench (row mode_order)
+   * - R28
+     - The exit follows PLV's fall while the H domain is still in program
+     - serious
+     - the sequencer drops PE a counted T_VPP_DOWN after VPP_REQ; af_mode has no PLV latch and no RC
+     - tests/rtl/tb_af_seq.sv (protocol monitors); stress bench over a normal exit and a reset mid-pulse (rows program_hv_stress, stress_x_minus_f)
+   * - R29
+     - The source-line clamp's gate is bootstrapped at breakdown
+     - serious
+     - open: not yet mended
+     - program and stress at fs_hot and ff_hot (pending)
+   * - R30
+     - One RC orders both entry and exit
+     - serious
+     - entry waits for SL by the sequencer's T_SETUP (PGM to PE); the exit chain of four gates orders only wells before source lines
+     - mode bench tau_exit_ns; stress fwd_max_v over entry (pending)
+   * - R31
+     - H-domain nodes float in read
+     - serious
+     - the shifters' latches held by R26; the rest open
+     - shifter bench forward bias (failures, entries 56 and 57); stress-well-current (pending)
+   * - R32
+     - The column decoder's stack node is kicked below ground
+     - serious
+     - open: address latches now feed both decoders with both polarities at one depth (af_alatch); the decoder itself is unchanged
+     - stress at ff_hot and sf_cold (pending)
+   * - R33
+     - The address is not held in program
+     - serious
+     - af_alatch on A and C, closed by HOLD a few gates after PGM_M
+     - modepath bench: A and C moved 10 ns after PGM and again at full VPP, no wrong level
+   * - R34
+     - GISO overshoots VMID at program entry
+     - serious
+     - open (failures, entry 61)
+     - modepath bench hv_max_v 3.93 V at tt (row mode_path_hv_stress, pending)
+   * - R35
+     - The whole-macro run stops at unannounced fast events and costs two hours at tt
+     - serious
+     - af_mode has no self-timed event; the step guard into cells' nodes removed (the power-up cap kept); the filament model's precursor and a leaner periphery open
+     - macro bench (rows macro_function_tt, macro_function, pending)
+   * - R36
+     - An exit started by PGM's fall brings back R23
+     - serious
+     - pin PE: its fall lowers the row's well, GISO and S; the chain then returns SL to 0 while PGM is high; PGM falls T_PE_OFF later
+     - mode bench (PGS low at 4.4 us with PGM high); read_stress from PGM's fall (pending)
+   * - R37
+     - An entry started by PGM's rise brings back R30
+     - serious
+     - PE rises T_SETUP after PGM
+     - stress fwd_max_v over entry (pending)
+   * - R38
+     - A and C race PGM into the address latch
+     - serious
+     - the sequencer sets A and C T_ADDR cycles before PGM; the latch closes 0.6 to 1.2 ns after PGM_M (mode bench)
+     - tests/rtl/tb_af_seq.sv; modepath bench: A and C set 5 ns before PGM taken, moved 10 ns after held
+   * - R39
+     - The program window at a 3.6 V read supply has 30 mV for edges
+     - serious
+     - open: exit chain nodes loaded (failures, entry 58), shifter inputs slowed (entry 54); other blocks not yet
+     - modepath and stress at ff_hot and sf_cold (pending)
    * - R40
      - R26's hold overstresses every shifter at program VPP without PGM
      - serious
@@ -155,5 +220,5 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
    * - case 2
      - Reset in the middle of a pulse
      - serious
-     - af_seq drops PP and VPP_REQ, holds PGM, A and C for T_VPP_DOWN
+     - af_seq drops PP and VPP_REQ, holds PGM, PE, A and C for T_VPP_DOWN, then drops PE, and PGM T_PE_OFF later
      - tests/rtl/tb_af_seq.sv; stress bench's second program: 4.02 V on MI of the cut bit at tt (program_hv_stress missed, pending)

@@ -444,3 +444,13 @@ whole circuit; later ones from the mends of the program path.
    behind PGM_M and VDDOK, and follows VMID through their subthreshold ramp before VDDOK is
    defined. It closes only the address latches, which open again once VDDOK is low, so it
    is printed apart (hold_powerup_v) and the row keeps to the mode lines it was defined on.
+63. **Open: row latches still take the selected state when the supply rises under PGM low,
+   at ss_cold and fs_hot** (modepath bench, after entry 60's fix): both rows' OUT rose
+   with VPP, both word lines 1.4 V under VPP at fs_hot, and MPC2 of the row shifters saw
+   4.39 V (ss_cold) and 4.88 V (fs_hot) source to gate against its held gate at VRB; tt,
+   ff_hot and sf_cold held. Cause: OUT's hold is the stacked PMOS (0.3/4 um) through the
+   keeper, far weaker than the latch PMOS MP3 once VPP - VMID passes its threshold, so the
+   latch resolves by whichever latch PMOS turns on first. Two tries so far: both sides held
+   in read and released together (entry 60), and OUT's side held whenever IN is low. Open:
+   a latch made to fall deselected (latch devices skewed, or a hold on OUT that outweighs
+   MP3), shown at every corner in this bench.

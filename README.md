@@ -19,11 +19,12 @@ or not built is listed in `signoff/pending`, which CI prints.
 
 ```
  1.2 V pins                          VMID domain (L)                      H domain (VMID..VPP)
- A[3:0] --af_inshift--> af_rowdec --R[15:0]--+--> af_row x16 ---------------------------+
- C[2:0] --af_inshift--> af_coldec --K[7:0]--+|    af_rowdrv: GISO, PWISO, RDENB, PARK   |
- PGM ----af_inshift--> PGM_M ---------------++    af_pgsel -> af_vppshift -> af_wldrv --+-- WL (VGL/VPP), SELH
- PP -----af_inshift--> PP_M ----------------+     8 x [af_bit + af_filament + af_sense] |
- RE -----af_inshift--> af_rdctl (window SEN, latch LAT)                                 |
+ A[3:0] --af_inshift--> af_alatch --> af_rowdec --R[15:0]--+--> af_row x16 --------------+
+ C[2:0] --af_inshift--> af_alatch --> af_coldec --K[7:0]--+|    af_rowdrv: GISO, PWISO  |
+ PGM, PE, PP --af_inshift--> af_mode: HOLD, PGS, PGW, PPW --++    af_pgsel -> af_vppshift |
+ VPP, VMID --> af_vppdet: PLV (permissive), RL (read hold) --+    -> af_wldrv: WL, SELH --+
+ RE -----af_inshift--> af_rdctl (window SEN, latch LAT)      8 x [af_bit + af_filament   |
+                                                                  + af_sense]             |
                                               columns x8: af_pgsel -> af_vppshift ->    |
                                               af_bldrv (BL), af_sldrv (SL)              |
  IREF --> af_limiter: VGL (program mirror, 1 mA in the bit), PBS (sense bias, 7 uA) ----+
@@ -47,20 +48,33 @@ How the macro works, by mode:
   has tripped; the dummy is made slower than any real bit (0.8 of the pull-up, about
   0.3 uA drawn from its fuse node), so the window is 16 to 20 ns by corner. The column
   multiplexer latches the data as LAT falls, before SEN parks S; DO holds it.
-- Program: PGM high at the read level selects the row and column; the H domain takes
-  its state while VPP = VMID; then the program supply ramps VPP to 6.6 V and VMID to
-  3.3 V. In read af_vppdet's RL holds both latch nodes of every VPP shifter at VMID.
-  It lets go once VPP - VMID passes about 1 V, so the latch keeps the state it took. The selected word line carries VGL, the gate voltage of the limiter's mirror,
-  so MP1a limits the fuse current to 1 mA inside the bit. PP turns on the selected
-  column's source-line foot: only then does the oxide see VPP and break. For the rest
-  of program mode the source lines sit at V_SLC, VMID - 0.3 V, so that programmed bits
-  never forward-bias the selected row's isolated well.
-- Mode order (af_mode): the array enters program on PGM at the read level and leaves
-  it once af_vppdet sees VPP back at the read level, even while PGM is still high. The
-  source lines enter program first and leave last, a real delay (21.8 ns at tt, mode bench
-  run) after the wells, GISO and S. The limiter's reference flows only while the
-  array is in program and VPP is at program level, and the pulse acts only then.
-  Until VDD is good every mode line is held low.
+- Program: the pins order every mode change, each a counted number of clock cycles
+  after the last (rtl/af_seq.sv), and the macro adds only gates. PGM rises at the read
+  level with A and C already set: a few gates later the address latches close and every
+  source line rises to V_SLC, VMID - 0.3 V, so that programmed bits never forward-bias
+  the selected row's isolated well. PE rises a counted time later: the addressed row's
+  well, GISO and sense hold go to VMID, and the H domain takes its state while VPP =
+  VMID. Then the program supply ramps VPP to 6.6 V and VMID to 3.3 V. In read
+  af_vppdet's RL holds both latch nodes of every VPP shifter at VMID; it lets go once VPP
+  - VMID passes about 1 V, so the latch keeps the state it took, and a shifter whose
+  input is low holds its deselected side at any VPP. The selected word line carries
+  VGL, the gate voltage of the limiter's mirror, so MP1a limits the fuse current to 1 mA
+  inside the bit. PP turns on the selected column's source-line foot and the limiter's
+  reference together (with PGM, PE and af_vppdet's PLV): only then does the oxide see
+  VPP and break.
+- Exit: PP falls, then VPP_REQ; PE falls once VPP is back at the read level, and the
+  well, GISO and S return to read; a chain of four gates then returns every source line
+  to 0 (the exit delay below), still inside PGM; PGM falls a counted time later, and
+  only then may RE rise. Until VDD is good every mode line is held low, and PE, PP or
+  the program supply without PGM move nothing.
+
+| pin | meaning |
+|---|---|
+| A[3:0], C[2:0] | row, and column to program; latched as PGM rises, so set one cycle before it and held while it is high |
+| RE | read: DO valid within the read access time of its rise, then held |
+| PGM | program mode: latches A and C, takes every source line to V_SLC |
+| PE | program enable of the addressed row, inside PGM |
+| PP | program pulse, inside PE at program level |
 
 Where this design departs from the plan (architecture, sections 4 and 6), and why:
 
@@ -72,7 +86,10 @@ Where this design departs from the plan (architecture, sections 4 and 6), and wh
 - In program the selected row's sense nodes are held at VMID by a PMOS a bit (af_sense
   MPG), so that the isolation device clamps the fuse node when it collapses at
   breakdown (Design failures, "Isolated p-well forward-biased at breakdown").
-- Power-down means RE, PGM and PP low and the reference IREF off.
+- The limiter's reference flows only in the pulse (LEN = PPW), not for all of program
+  mode at program level: left running as the supply fell, it pulled every word line
+  under VMID (doc/failures.rst, entry 59).
+- Power-down means RE, PGM, PE and PP low and the reference IREF off.
 
 ## Set-up and the two commands
 
