@@ -77,7 +77,7 @@ XMVP1 PGMVB PGM_M VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u 
 XMVP2 PGMVB VDDOK VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * stack tie while PGM_M is low
 XMVT MV1 PGMB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* MVIP: 2:1, fans out to four gates
+* MVIP: 2:1, seven gates in four blocks
 XMVIP PGMV PGMVB VMID VMID sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMVIN PGMV PGMVB VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

@@ -151,7 +151,8 @@ af_alatch
 ~~~~~~~~~
 
 Address latch of one pin in the VMID domain, after its input shifter. Both polarities are
-latched side by side (transmission gate, inverter, clocked keeper, output inverter), so Q
+latched side by side (transmission gate, inverter, an always-on keeper inverter joined by
+a second transmission gate while HOLD is high, output inverter), so Q
 and QB leave at the same depth. Open while HOLD is low (read); closed a few gates after
 PGM (0.6 to 1.2 ns, mode bench), so the address must be set before PGM and held while
 PGM is high.

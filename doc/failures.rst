@@ -454,3 +454,16 @@ whole circuit; later ones from the mends of the program path.
    in read and released together (entry 60), and OUT's side held whenever IN is low. Open:
    a latch made to fall deselected (latch devices skewed, or a hold on OUT that outweighs
    MP3), shown at every corner in this bench.
+64. **The whole-macro stress bench stopped at the tt breakdown in a scratch tree** (the new
+   detector and shifters with the old af_mode and a step guard moved onto the detector's new
+   nodes): no convergent step at 1.00382 us as the selected bit broke, and cut at 35
+   minutes at ss_cold. With af_mode ordered by the pins and the step guard reduced to the
+   power-up, the CI run of 3184d41 ran the stress bench through at every corner (largest
+   step within 1 ns of breakdown 33 ps at tt, 106 ps at ss_cold).
+65. **The iread bench stopped at the second read's RE edge** (CI run of 3184d41, tt: no
+   convergent step at 270 ns, ngspice naming node re). The last accepted point was quiet
+   but the address latches' keeper stack nodes sat 0.16 V over VMID: the clocked keeper
+   inverter's two stack nodes float while HOLD is low (read), and RE's edges pumped them.
+   Fix: the keeper is an inverter that is always on, joined to the latch node by a
+   transmission gate while HOLD is high, so no node of af_alatch floats. The same bench
+   then ran to its end at tt: 101.57 uA.
