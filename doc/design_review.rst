@@ -3,8 +3,8 @@ Design review
 
 Findings of the plan's design review (R1 to R10), of its second round against the
 first whole circuit (R11 to R20), of the review of that revision (R21 to R25), of the
-mended program path and its check (R26 to R40) and the four cases of the second reading
-of the netlists. Each row gives the failing case, its severity, the fix or the reason for
+mended program path and its check (R26 to R40), the four cases of the second reading
+of the netlists, and the host errors that our mode benches found (host 1 to 3). Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Runs are on schematic netlists with estimated
 wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside signoff.
 
@@ -151,7 +151,7 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
      - The array enters program without PGM (VPP raised, PP, power-up)
      - serious
      - PGW = PGM PE VDDOK and PGS from PGM; PLV only gates the pulse and the limiter's reference; OUT's side of every VPP shifter held whenever its input is low (failures, entry 60)
-     - modepath bench (rows mode_path_order, mode_path_hv_stress) and mode bench (row mode_order)
+     - modepath bench (rows mode_path_order, mode_path_hv_stress), hosterror bench (rows host_error_order, host_error_hv_stress) and mode bench (row mode_order)
    * - R28
      - The exit follows PLV's fall while the H domain is still in program
      - serious
@@ -216,9 +216,24 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
      - R26's hold overstresses every shifter at program VPP without PGM
      - serious
      - RL returns both gates to VMID once VPP - VMID passes about 1 V; no regenerative element in the detector
-     - shifter bench: RL falls with VPP at least 0.56 V under VRB + 3.63 V; shifters' largest terminal voltage with VPP raised under PGM low 3.605 V
+     - shifter bench: RL falls with VPP at least 0.56 V under VRB + 3.63 V; shifters' largest terminal voltage with VPP raised under PGM low 3.605 V; a VDD dip in a pulse in the hosterror bench (host 2)
    * - case 2
      - Reset in the middle of a pulse
      - serious
      - af_seq drops PP and VPP_REQ, holds PGM, PE, A and C for T_VPP_DOWN, then drops PE, and PGM T_PE_OFF later
      - tests/rtl/tb_af_seq.sv; stress bench's second program: 4.02 V on MI of the cut bit at tt (program_hv_stress missed, pending)
+   * - host 1
+     - Power-up with every pin pulled to 0, then to VDD, through 1 MOhm (PGM, PE and PP read high at the read level)
+     - serious
+     - none needed: VDD-good holds the mode lines until VDD is up; program at the read level stresses nothing
+     - hosterror bench (row host_error_order)
+   * - host 2
+     - A VDD dip in a pulse takes the L side out of program at full VPP under the held H side: 6.22 V on MI at tt
+     - serious
+     - open (failures, entry 66): ride through the dip, or take F to VMID before the well falls; either changes the plan's mode control and waits for its review
+     - hosterror bench (row host_error_hv_stress, pending)
+   * - host 3
+     - PE, then PGM, dropped at full VPP, against the protocol: 6.47 V on MI at tt
+     - serious
+     - none in the macro: the datasheet forbids it and the sequencer never does it (its reset holds PE and PGM until VPP is at the read level)
+     - modebreak bench (row mode_break_hv_stress, stretch: printed, gates nothing)

@@ -467,3 +467,13 @@ whole circuit; later ones from the mends of the program path.
    Fix: the keeper is an inverter that is always on, joined to the latch node by a
    transmission gate while HOLD is high, so no node of af_alatch floats. The same bench
    then ran to its end at tt: 101.57 uA.
+66. **Open: a VDD dip in a pulse takes the L side out of program under the H side at full
+   VPP** (hosterror bench, tt): 6.22 V drain to bulk on MI of the selected bit (5, 5), 22 ns
+   after VDD reached 0.2 V. Cause: VDD-good forces PGMV low, so PGW, PWISO, GISO and S fall
+   at once, while the shifters keep the row and column selected (they change state only at
+   the read level) and F stays near VPP. The input shifters hold their state through the
+   dip (their pull-downs are off below Vtn), so the pins are not what is lost. Open: either
+   the mode rides through the dip (VDD-good then gates entry and the pulse only, and needs a
+   latch that powers up out of program at every corner and ramp rate), or an exit at full
+   VPP first takes F back to VMID through MI before the well falls. Both change the plan's
+   mode control and wait for its review.

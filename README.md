@@ -76,6 +76,27 @@ How the macro works, by mode:
 | PE | program enable of the addressed row, inside PGM |
 | PP | program pulse, inside PE at program level |
 
+The program protocol, as af_seq keeps it with a 100 ns clock (rtl/af_seq.sv, its
+parameters in cycles):
+
+| step | what sets the time | af_seq |
+|---|---|---|
+| A and C set, then PGM rises | address latches close 0.6 to 1.2 ns after PGM (mode bench); 5 ns taken in the modepath bench | T_ADDR = 1 cycle |
+| PGM high to PE high | every source line at V_SLC at ss_cold | T_SETUP = 3 |
+| PE high to VPP_REQ high | the row's well, GISO and S at VMID | T_PE = 1 |
+| VPP_REQ high to PP high | VPP and VMID at program level | T_VPP_UP = 15 |
+| PP width | first pulse, doubled on each retry | P = 25 |
+| VPP_REQ low to PE low | VPP - VMID under 0.1 V at every corner | T_VPP_DOWN = 15 |
+| PE low to PGM low | the exit chain (8.7 to 16.3 ns) has returned every SL to 0 | T_PE_OFF = 1 |
+| PGM low to RE high | read rows start counting with SL at 0 | T_REC = 2 |
+
+A and C hold while PGM is high (the latches ignore them); PE, PP and VPP_REQ
+without PGM move nothing. PE or PGM must not fall while VPP is above the read level:
+the macro does not protect against it (6.47 V on MI in the modebreak bench at tt), and
+a reset of af_seq in a pulse drops PP and VPP_REQ and holds PE, PGM, A and C until VPP
+is back. A VDD dip that trips the VDD-good detector in a pulse is not yet harmless
+(doc/failures.rst, entry 66).
+
 Where this design departs from the plan (architecture, sections 4 and 6), and why:
 
 - The pulse acts on the source line, not on the word line: the selected word line sits
@@ -101,8 +122,8 @@ project now ends `SIGNOFF OPEN` (everything that fails is on the pending list).
 
     make main     # the main job: the whole macro at typical programs 16 bits (row r, column r mod 8)
                   # through the sequencer and reads all 128 back, printing the bit map and bit_errors
-                  # (about two hours on one core, bench limit raised to four hours here; it stops
-                  # at 78.57 us, in the eleventh mode entry: doc/failures.rst, entries 42 and 44)
+                  # (bench limit raised to four hours here; not yet run to its end with the mode
+                  # ordered by the pins, see Time per run)
     make test     # installs pytest and numpy, then runs the stress script's tests (pytest)
                   # and the sequencer's self-checking Icarus bench
 
