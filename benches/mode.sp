@@ -31,8 +31,11 @@ Bre res 0 v = v(vmid)*v(lre)
 Rre res re 1k
 Bplv plvs 0 v = v(vmid)*v(lplv)
 Rplv plvs plv 1k
+* RL, af_vppdet's read hold, taken as low exactly while PLV is high
+Brl rls 0 v = v(vmid)*(1 - v(lplv))
+Rrl rls rl 1k
 
-XDUT pgm pe pp re plv vdd pgs pgw ppw len rew hold holdb vmid 0 af_mode
+XDUT pgm pe pp re plv rl vdd pgs pgw ppw len rew hold holdb vmid 0 af_mode
 
 * LOADS
 * PGS 8 source-line drivers; PGW 16 row drivers, 24 program selects and the column decoder;

@@ -20,7 +20,7 @@ XLC2 c2_m c2_mb c2_l c2_lb hold holdb vmid 0 af_alatch
 XRDEC a0_l a0_lb a1_l a1_lb a2_l a2_lb a3_l a3_lb vmid r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15
 + vmid 0 af_rowdec
 XDET plv rl vpp vmid vrbias 0 af_vppdet
-XMODE pgm_m pe_m pp_m 0 plv vdd pgs pgw ppw len rew hold holdb vmid 0 af_mode
+XMODE pgm_m pe_m pp_m 0 plv rl vdd pgs pgw ppw len rew hold holdb vmid 0 af_mode
 XCDEC c0_l c0_lb c1_l c1_lb c2_l c2_lb pgw k0 k1 k2 k3 k4 k5 k6 k7 vmid 0 af_coldec
 XLIM vgl iref pbs len vpp vmid vrbias 0 af_limiter
 

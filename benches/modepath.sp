@@ -1,9 +1,4 @@
 adafuse modepath: the pins order the mode, through the mode control and one slice of the array
-* Pins through the input shifters, the address latches and both decoders into af_mode, the
-* detector, the limiter, rows 5 and 10 and all eight column paths. Cases in order: power-up;
-* the program supply raised with PGM low while PE and PP are high; a program entry on (5, 5)
-* with A and C moved to (10, 3) 10 ns after PGM and moved again at full VPP; exit; an entry
-* at read level with A and C set only 5 ns before PGM.
 .option trtol=1
 .include cells/af_row.spice
 

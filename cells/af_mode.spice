@@ -1,4 +1,4 @@
-.subckt af_mode PGM_M PE_M PP_M RE_M PLV VDD PGS PGW PPW LEN REW HOLD HOLDB VMID VSS
+.subckt af_mode PGM_M PE_M PP_M RE_M PLV RL VDD PGS PGW PPW LEN REW HOLD HOLDB VMID VSS
 
 * VDD-GOOD DETECTOR
 * trips at 0.79 to 0.97 V of VDD rising and 0.53 to 0.84 V falling over the corners (1 and 2 us ramps); the pull-up is gated by VDD so it weakens as VDD comes up, 0.35 uA at 3.6 V and 125 C once VDD is good
@@ -68,13 +68,36 @@ XMIQN PPB PP_M VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps
 XMIEP PEB PE_M VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * MIEN: same inverter
 XMIEN PEB PE_M VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* MIHP: HV = not RL, high once VPP - VMID has passed about 1.3 V
+XMIHP HV RL VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMIHN HV RL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * PROGRAM MODE
-* PGMV = PGM_M VDDOK
+* PGMV = PGM_M (VDDOK + HV PGMV): at program level PGMV holds itself through a VDD dip,
+* since the wells must not fall under a selected H side; at the read level HV is low and
+* PGMV = PGM_M VDDOK, so the power-up comes up out of program
+* HN = NAND(HV, PGMV), minimum
+XMHVN1 HN HV H1 VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMHVN2 H1 PGMV VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMHVP1 HN HV VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMHVP2 HN PGMV VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* stack tie while HV is low
+XMHVT H1 RL VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* KEEP = NAND(VDDBAD, HN) = VDDOK + HV PGMV, minimum
+XMKVN1 KEEP VDDBAD K1 VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMKVN2 K1 HN VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMKVP1 KEEP VDDBAD VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMKVP2 KEEP HN VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* stack tie while VDD is good
+XMKVT K1 VDDOK VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* KEEPB: minimum inverter, the exit chain's clear
+XMKIP KEEPB KEEP VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMKIN KEEPB KEEP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* PGMVB = NAND(PGM_M, KEEP)
 XMVN1 PGMVB PGM_M MV1 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMVN2 MV1 VDDOK VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMVN2 MV1 KEEP VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMVP1 PGMVB PGM_M VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMVP2 PGMVB VDDOK VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMVP2 PGMVB KEEP VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * stack tie while PGM_M is low
 XMVT MV1 PGMB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * MVIP: 2:1, seven gates in four blocks
@@ -101,8 +124,8 @@ XMWIP PGW PGWB VMID VMID sg13_hv_pmos w=12u l=0.4u ad=4.08p as=4.08p pd=24.68u p
 XMWIN PGW PGWB VSS VSS sg13_hv_nmos w=6u l=0.45u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * EXIT CHAIN
-* PGWD = PGW VDDOK, delayed by four narrow gates each loaded by a 150 fF MIM capacitor:
-* 8 to 15 ns over the corners. The first try, 4 um channels and no capacitors, kicked
+* PGWD = PGW KEEP, delayed by four narrow gates each loaded by a 150 fF MIM capacitor:
+* 9 to 16 ns over the corners. The first try, 4 um channels and no capacitors, kicked
 * its own nodes 0.7 V past the rails through the channel charge of the next stage.
 XMC1P C1 PGW VMID VMID sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMC1N C1 PGW VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -113,10 +136,12 @@ XCC2 C2 VSS cap_cmim w=10u l=10u
 XMC3P C3 C2 VMID VMID sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMC3N C3 C2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCC3 C3 VSS cap_cmim w=10u l=10u
-* last stage a NOR with VDDBAD: PGWD starts low at power-up, whatever the chain's state
+* last stage a NOR with KEEPB: PGWD starts low at power-up, whatever the chain's state, and
+* stays up through a VDD dip held at program level; not PGMVB, which would drop the source
+* lines with the wells when PGM_M falls first
 XMC4N1 PGWD C3 VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMC4N2 PGWD VDDBAD VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMC4P1 C4 VDDBAD VMID VMID sg13_hv_pmos w=1.2u l=0.45u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMC4N2 PGWD KEEPB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMC4P1 C4 KEEPB VMID VMID sg13_hv_pmos w=1.2u l=0.45u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMC4P2 PGWD C3 C4 VMID sg13_hv_pmos w=1.2u l=0.45u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XCC4 PGWD VSS cap_cmim w=10u l=10u
 
@@ -150,16 +175,23 @@ XMSIP PGS PGSB VMID VMID sg13_hv_pmos w=4u l=0.4u ad=1.36p as=1.36p pd=8.68u ps=
 XMSIN PGS PGSB VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * PULSE AND LIMITER ENABLE
-* LEN = PPW = PP_M PLV PGW: the limiter's reference flows only in the pulse. Left running
-* while the program supply fell, the mirror pulled VGL 0.8 V under VMID, and every
-* unselected word line with it through its pass device (modepath bench, tt).
-XMPN1 PPWB PP_M PN1 VSS sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMPN2 PN1 PLV PN2 VSS sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMPN3 PN2 PGW VSS VSS sg13_hv_nmos w=1.5u l=0.45u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* LEN = PPW = PP_M PLV PGW VDDOK: the limiter's reference flows only in the pulse. Left
+* running while the program supply fell, the mirror pulled VGL 0.8 V under VMID, and every
+* unselected word line with it through its pass device (modepath bench, tt). VDD-good stops
+* the pulse in a dip, as PP's fall would.
+* MPN: four-stack, 2u so it pulls PPWB down as the three-stack of 1.5u did. VDDOK at the
+* top: at the foot, its fall let PPWB pull the whole stack up, and the stack kicked the
+* detector's weakly driven PLV 0.67 V over VMID (hosterror bench, tt)
+XMPN4 PPWB VDDOK PN0 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPN1 PN0 PP_M PN1 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPN2 PN1 PLV PN2 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPN3 PN2 PGW VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMPP1 PPWB PP_M VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPP2 PPWB PLV VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPP3 PPWB PGW VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPP4 PPWB VDDOK VMID VMID sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * stack ties
+XMPT3 PN0 VDDBAD VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMPT1 PN1 PPB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMPT2 PN2 PLVB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * MPIP: 4u/2u for 40 fF of feet

@@ -19,7 +19,7 @@ XCE1 E1 VSS cap_cmim w=3.5e-6 l=3.5e-6
 XCE2 E2 VSS cap_cmim w=3.5e-6 l=3.5e-6
 
 * GATES OF THE STACKED PMOS
-* G1 = NOR(IN, HOLD) and G2 = NOT IN, between the VMID and VRB rails; NMOS sources on VRB
+* G1 = NOR(IN, HOLD) and G2 = IN (through IB), between the VMID and VRB rails; NMOS sources on VRB
 * keep every gate-source within 1.8 V. Hold OUT's side whenever IN is low, at any VPP: with
 * both sides released as the supply rose under PGM low, every row latch resolved to the
 * selected state. OUTB's side is held at read level only, since OUTB then rises to VPP.

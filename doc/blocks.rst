@@ -94,7 +94,7 @@ PMOS in n-wells of their own on the latch nodes, pass the pull to the H latch (P
 VPP, isolated NMOS on VMID, so its low level is VMID). The keepers MKP1/MKP2 hold the
 inner node of the side whose input is low at VMID, so MN1/MN2 never see more than VMID.
 
-The stacked PMOS gates are G1 = NOR(IN, HOLD) and G2 = NOT IN, between the VMID and VRB
+The stacked PMOS gates are G1 = NOR(IN, HOLD) and G2 = IN (through IB), between the VMID and VRB
 rails: VRB (on) or VMID (off). In read both inputs are low and HOLD is high, so both
 stacked PMOS are on and hold both latch nodes at VMID through the keepers. No current
 flows, since VPP = VMID. At program entry, still at the read level, the selected side's
@@ -111,7 +111,7 @@ af_mode
 ~~~~~~~
 
 Mode control in the VMID domain. The pins order every mode change, and af_mode only
-adds gates:
+adds gates. PGMV is the program mode as the pins and VDD-good give it:
 
 .. list-table::
    :header-rows: 1
@@ -119,33 +119,43 @@ adds gates:
    * - Output
      - Logic
      - Drives
+   * - PGMV (inner)
+     - PGM_M (VDDOK + HV PGMV), HV = not RL
+     - every output below
    * - HOLD, HOLDB
-     - PGM_M VDDOK
+     - PGMV
      - the seven address latches (closed while high)
    * - PGW
-     - PGM_M PE_M VDDOK
+     - PGMV PE_M
      - row drivers (well, GISO, sense hold), program selects of rows and columns, column decoder
    * - PGS
-     - PGWD + PGM_M VDDOK (not ARM)
+     - PGWD + PGMV (not ARM)
      - source-line drivers (hold at V_SLC)
-   * - LEN
-     - PGW PLV
-     - limiter's 100 uA reference
-   * - PPW
-     - PP_M LEN VDDOK
-     - source-line feet
+   * - PPW, LEN
+     - PP_M PLV PGW VDDOK
+     - source-line feet, the limiter's 100 uA reference
    * - REW
      - RE_M LATEOK (not PGS)
      - read window
 
-PGWD is PGW through an exit chain of four gates with 4 um channels (10 to 23 ns over the
-corners, mode bench) and is held low while VDD is bad. ARM is set once PGWD has been high
-and cleared by PGM low, so PGS rises with PGM and falls the chain's delay after PE falls,
-while PGM is still high; the source lines then return to 0 after the selected row's well,
-GISO and sense hold. If PGM is dropped first, PGS still falls after PGW. PLV from the
-detector is a permissive only: it gates the limiter's reference and the pulse, and no
-program state depends on it. Until VDD is good (VDDOK from an inverter on VMID whose
-NMOS is gated by VDD) every output is low.
+PGWD is PGW through an exit chain of four narrow gates, each loaded by a 150 fF MIM
+capacitor (9 to 16 ns over the corners, mode bench), cleared by KEEP = VDDOK + HV PGMV.
+ARM is set once PGWD has been high and cleared by PGM low, so PGS rises with PGM and
+falls the chain's delay after PE falls, while PGM is still high; the source lines then
+return to 0 after the selected row's well, GISO and sense hold. If PGM is dropped first,
+PGS still falls after PGW.
+
+Until VDD is good (VDDOK from an inverter on VMID whose NMOS is gated by VDD) every output
+is low. At program level (RL low, VPP - VMID above about 1.3 V) PGMV also holds itself, so
+a VDD dip in a pulse stops the pulse (PPW takes VDDOK) but leaves the wells, GISO, the
+source lines and the address as they are: the H domain keeps the row and column
+selected at that VPP, and a well that fell under them put 6.22 V on MI (doc/failures.rst,
+entry 66). The input shifters keep PGM_M and PE_M through the dip, since their pull-downs
+are off with VDD under Vtn. At the read level HV is low and PGMV = PGM_M VDDOK, so the
+power-up comes up out of program whatever the input shifters hold. A dip that outlasts
+the program supply's fall ends the hold as RL rises, near 0.6 V of VPP - VMID: that case
+is listed with PGM dropped at full VPP (modebreak bench). PLV and RL from the detector
+are permissives only: PLV gates the pulse, RL the hold, and neither sets a mode.
 
 af_alatch
 ~~~~~~~~~

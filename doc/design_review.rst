@@ -145,12 +145,12 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
    * - R26
      - The VPP shifter takes its state from floating latch nodes: wrong state at ss_cold, no breakdown
      - serious
-     - read hold: stacked PMOS gates NOR(IN, HOLD) and NOT IN between VMID and VRB, HOLD being af_vppdet's RL
+     - read hold: stacked PMOS gates NOR(IN, HOLD) and IN between VMID and VRB, HOLD being af_vppdet's RL
      - shifter bench: latch nodes within 3.6 mV of VMID in read, selected BL at VPP at every corner (with G2 = NOR(INB, HOLD)); program bench at ss_cold breaks the oxide (scratch tree); program at ss_cold in CI
    * - R27
      - The array enters program without PGM (VPP raised, PP, power-up)
      - serious
-     - PGW = PGM PE VDDOK and PGS from PGM; PLV only gates the pulse and the limiter's reference; OUT's side of every VPP shifter held whenever its input is low (failures, entry 60)
+     - PGW = PGMV PE, PGMV = PGM (VDDOK + HV PGMV), and PGS from PGMV; PLV only gates the pulse and the limiter's reference; OUT's side of every VPP shifter held whenever its input is low (failures, entry 60)
      - modepath bench (rows mode_path_order, mode_path_hv_stress), hosterror bench (rows host_error_order, host_error_hv_stress) and mode bench (row mode_order)
    * - R28
      - The exit follows PLV's fall while the H domain is still in program
@@ -228,12 +228,12 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
      - none needed: VDD-good holds the mode lines until VDD is up; program at the read level stresses nothing
      - hosterror bench (row host_error_order)
    * - host 2
-     - A VDD dip in a pulse takes the L side out of program at full VPP under the held H side: 6.22 V on MI at tt
+     - A VDD dip in a pulse took the L side out of program at full VPP under the held H side: 6.22 V on MI at tt; with PGW low, MPC2 of the selected shifters and a re-entry at 0.95 V of VPP - VMID followed (fresh review of the fix options)
      - serious
-     - open (failures, entry 66): ride through the dip, or take F to VMID before the well falls; either changes the plan's mode control and waits for its review
-     - hosterror bench (row host_error_hv_stress, pending)
+     - at program level PGMV holds itself (RL arms the hold), VDD-good stops only the pulse, the exit chain is cleared by KEEP; reviewed before it was built, the review's lockout against a re-entry not yet built (failures, entries 66 and 67)
+     - hosterror bench: a dip with PP and VPP_REQ dropped and one with both kept (rows host_error_order, host_error_hv_stress)
    * - host 3
-     - PE, then PGM, dropped at full VPP, against the protocol: 6.47 V on MI at tt
+     - PE, then PGM, dropped at full VPP, against the protocol (6.47 V on MI at tt); a VDD dip that outlasts the supply's fall (3.82 V on MI as RL rises, then 1.08 V forward on a programmed bit's MI as VDD returns under PGM and PE)
      - serious
-     - none in the macro: the datasheet forbids it and the sequencer never does it (its reset holds PE and PGM until VPP is at the read level)
+     - none in the macro for the first two: the datasheet forbids them and the sequencer never does them (its reset holds PE and PGM until VPP is at the read level); the long dip waits for the lockout
      - modebreak bench (row mode_break_hv_stress, stretch: printed, gates nothing)

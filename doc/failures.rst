@@ -431,7 +431,7 @@ whole circuit; later ones from the mends of the program path.
    (modepath bench, tt): both word lines at 5.28 V on an undriven VGL at VPP = 6.6 V. With
    both inputs low, the read hold released both sides of the latch at once, and it
    resolved as it pleased (the columns happened to resolve the other way). Fix: OUT's side
-   of af_vppshift is held (G2 = NOT IN) whenever IN is low, at any VPP; only OUTB's side is
+   of af_vppshift is held (G2 = IN) whenever IN is low, at any VPP; only OUTB's side is
    released above the read level. Same bench: no wrong level, the unselected word line
    0.75 V under VPP at most, in the first microseconds of the power-up (wl10_drop_v).
 61. **Open: GISO overshoots VMID at program entry** (modepath bench, tt): 3.93 V drain to
@@ -467,13 +467,23 @@ whole circuit; later ones from the mends of the program path.
    Fix: the keeper is an inverter that is always on, joined to the latch node by a
    transmission gate while HOLD is high, so no node of af_alatch floats. The same bench
    then ran to its end at tt: 101.57 uA.
-66. **Open: a VDD dip in a pulse takes the L side out of program under the H side at full
-   VPP** (hosterror bench, tt): 6.22 V drain to bulk on MI of the selected bit (5, 5), 22 ns
-   after VDD reached 0.2 V. Cause: VDD-good forces PGMV low, so PGW, PWISO, GISO and S fall
-   at once, while the shifters keep the row and column selected (they change state only at
-   the read level) and F stays near VPP. The input shifters hold their state through the
-   dip (their pull-downs are off below Vtn), so the pins are not what is lost. Open: either
-   the mode rides through the dip (VDD-good then gates entry and the pulse only, and needs a
-   latch that powers up out of program at every corner and ramp rate), or an exit at full
-   VPP first takes F back to VMID through MI before the well falls. Both change the plan's
-   mode control and wait for its review.
+66. **A VDD dip in a pulse took the L side out of program under the H side at full VPP**
+   (hosterror bench, tt): 6.22 V drain to bulk on MI of the selected bit (5, 5), 22 ns
+   after VDD reached 0.2 V. Cause: VDD-good forced PGMV low, so PGW, PWISO, GISO and S fell
+   at once, while the shifters kept the row and column selected (they change state only
+   at the read level) and F stayed near VPP. The input shifters hold their state through
+   the dip (their pull-downs are off below Vtn), so the pins were not what was lost. Fix,
+   after a fresh review (design review, host 2): at program level (RL low) PGMV holds
+   itself, PGMV = PGM_M (VDDOK + HV PGMV), VDD-good stops the pulse (PPW) and the exit
+   chain's clear takes KEEP in place of VDDBAD; at the read level nothing changed. Same
+   bench: no wrong level through both dips. Open: a dip that outlasts the supply's fall
+   ends the hold as RL rises, at 0.55 V of VPP - VMID (3.82 V on MI), and VDD's return
+   then raises the wells with the source lines (1.08 V forward on MI of the programmed
+   bit (5, 2), modebreak bench, tt); the review's lockout (no new entry until PGM has been
+   low) is not built.
+67. **VDD-good at the foot of the pulse gate kicked PLV over VMID** (hosterror bench, tt,
+   second dip with PP held): 3.97 V drain to source on the detector's PLV output NMOS.
+   With VDDOK at the foot of PPW's four-stack, its fall let PPWB pull the whole stack up,
+   and the stack coupled into PLV, whose driver is a 0.3/2 um PMOS. Fix: VDDOK at the top
+   of the stack, its inner node tied low by VDDBAD. Same bench: 3.58 V at most through
+   that dip (MP1b of an unselected bit).

@@ -69,7 +69,7 @@ def macro():
         out.append(f"XL{n} {n}_M {n}_MB {n}_L {n}_LB HOLD HOLDB VMID VSS af_alatch")
     out.append(f"XRDEC A0_L A0_LB A1_L A1_LB A2_L A2_LB A3_L A3_LB VMID {rsel} VMID VSS af_rowdec")
     out.append("XDET PLV RL VPP VMID VRBIAS VSS af_vppdet")
-    out.append("XMODE PGM_M PE_M PP_M RE_M PLV VDD PGS PGW PPW LEN REW HOLD HOLDB VMID VSS af_mode")
+    out.append("XMODE PGM_M PE_M PP_M RE_M PLV RL VDD PGS PGW PPW LEN REW HOLD HOLDB VMID VSS af_mode")
     out.append(f"XCDEC C0_L C0_LB C1_L C1_LB C2_L C2_LB PGW {ksel} VMID VSS af_coldec")
     out.append("XRCTL REW SEN LAT PBS VRBIAS IREF VMID VSS af_rdctl")
     out.append("XLIM VGL IREF PBS LEN VPP VMID VRBIAS VSS af_limiter")

@@ -22,7 +22,7 @@ or not built is listed in `signoff/pending`, which CI prints.
  A[3:0] --af_inshift--> af_alatch --> af_rowdec --R[15:0]--+--> af_row x16 --------------+
  C[2:0] --af_inshift--> af_alatch --> af_coldec --K[7:0]--+|    af_rowdrv: GISO, PWISO  |
  PGM, PE, PP --af_inshift--> af_mode: HOLD, PGS, PGW, PPW --++    af_pgsel -> af_vppshift |
- VPP, VMID --> af_vppdet: PLV (permissive), RL (read hold) --+    -> af_wldrv: WL, SELH --+
+ VPP, VMID --> af_vppdet: PLV (pulse), RL (read, mode hold) -+    -> af_wldrv: WL, SELH --+
  RE -----af_inshift--> af_rdctl (window SEN, latch LAT)      8 x [af_bit + af_filament   |
                                                                   + af_sense]             |
                                               columns x8: af_pgsel -> af_vppshift ->    |
@@ -66,7 +66,8 @@ How the macro works, by mode:
   well, GISO and S return to read; a chain of four gates then returns every source line
   to 0 (the exit delay below), still inside PGM; PGM falls a counted time later, and
   only then may RE rise. Until VDD is good every mode line is held low, and PE, PP or
-  the program supply without PGM move nothing.
+  the program supply without PGM move nothing. Once at program level, a VDD dip stops
+  the pulse and leaves the mode as it is.
 
 | pin | meaning |
 |---|---|
@@ -92,10 +93,11 @@ parameters in cycles):
 
 A and C hold while PGM is high (the latches ignore them); PE, PP and VPP_REQ
 without PGM move nothing. PE or PGM must not fall while VPP is above the read level:
-the macro does not protect against it (6.47 V on MI in the modebreak bench at tt), and
-a reset of af_seq in a pulse drops PP and VPP_REQ and holds PE, PGM, A and C until VPP
-is back. A VDD dip that trips the VDD-good detector in a pulse is not yet harmless
-(doc/failures.rst, entry 66).
+the macro does not protect against it (modebreak bench), and a reset of af_seq in a
+pulse drops PP and VPP_REQ and holds PE, PGM, A and C until VPP is back. A VDD dip in a
+pulse stops the pulse and holds the mode while VPP is at program level, provided the
+host keeps PGM and PE through it; a dip that outlasts the supply's fall is listed with
+PGM dropped at full VPP.
 
 Where this design departs from the plan (architecture, sections 4 and 6), and why:
 
@@ -110,6 +112,12 @@ Where this design departs from the plan (architecture, sections 4 and 6), and wh
 - The limiter's reference flows only in the pulse (LEN = PPW), not for all of program
   mode at program level: left running as the supply fell, it pulled every word line
   under VMID (doc/failures.rst, entry 59).
+- At program level the mode holds itself through a VDD dip: af_vppdet's RL, low once VPP -
+  VMID passes about 1.3 V, arms a hold of PGMV, and VDD-good then stops only the pulse.
+  The plan forces every mode line low while VDD is bad; in a pulse that took the wells
+  down under the H domain, which keeps its state at that VPP, and put 6.22 V on MI
+  (doc/failures.rst, entry 66). The change had a fresh review before it was built
+  (doc/design_review.rst, host 2).
 - Power-down means RE, PGM, PE and PP low and the reference IREF off.
 
 ## Set-up and the two commands
@@ -170,6 +178,19 @@ the oxide never breaks in the program and stress benches (doc/failures.rst, entr
 and the macro job was cut at 20 minutes at every corner. The
 worst device and instant of each miss are in `signoff/pending`; every read_stress miss
 lies 55 to 67 ns into the power-up.
+
+### Mode benches
+
+Three benches share one slice of the macro (`benches/mode_slice.inc`): the input
+shifters, the address latches, both decoders, af_mode, af_vppdet, the limiter, rows 5 and
+10 and all eight column paths; `benches/mode_levels.inc` checks word lines, bit lines,
+source lines, GISO and PWISO against a table at set times.
+
+| bench | cases, in order | rows |
+|---|---|---|
+| modepath | power-up; the program supply raised with PGM low while PE and PP are high; an entry on (5, 5) with A and C moved 10 ns after PGM and again at full VPP; exit; an entry at the read level with A and C set 5 ns before PGM | mode_path_order, mode_path_hv_stress |
+| hosterror | power-up with every pin pulled to 0 through 1 MOhm; power-down; power-up with every pin pulled to VDD (PGM, PE and PP read high at the read level); the host takes its pins to 0 at once; an entry with VDD dipped to 0.2 V for 200 ns in the pulse while the host drops PP and VPP_REQ; exit; a second entry with a dip through which the host keeps PP and VPP_REQ | host_error_order, host_error_hv_stress |
+| modebreak | PE dropped in the pulse at full VPP; PGM dropped likewise; a VDD dip of 600 ns that outlasts the supply's fall, PGM and PE held | mode_break_hv_stress (stretch) |
 
 ### Shifter bench
 
