@@ -226,14 +226,14 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
      - Power-up with every pin pulled to 0, then to VDD, through 1 MOhm (PGM, PE and PP read high at the read level)
      - serious
      - none needed: VDD-good holds the mode lines until VDD is up; program at the read level stresses nothing
-     - hosterror bench (row host_error_order)
+     - hosterror bench (row host_error_order): no wrong level at any corner, CI run of 8be8db7
    * - host 2
      - A VDD dip in a pulse took the L side out of program at full VPP under the held H side: 6.22 V on MI at tt; with PGW low, MPC2 of the selected shifters and a re-entry at 0.95 V of VPP - VMID followed (fresh review of the fix options)
      - serious
      - at program level PGMV holds itself (RL arms the hold), VDD-good stops only the pulse, the exit chain is cleared by KEEP; reviewed before it was built, the review's lockout against a re-entry not yet built (failures, entries 66 and 67)
-     - hosterror bench: a dip with PP and VPP_REQ dropped and one with both kept (rows host_error_order, host_error_hv_stress)
+     - hosterror bench: a dip with PP and VPP_REQ dropped and one with both kept, no wrong level at any corner (CI run of 8be8db7); through the dips 3.69 V and 3.58 V at most at tt (signoff sim); the bench's worst, 3.39 to 4.27 V, lies at PE's rise (R34) or at the limiter (row host_error_hv_stress, pending)
    * - host 3
      - PE, then PGM, dropped at full VPP, against the protocol (6.47 V on MI at tt); a VDD dip that outlasts the supply's fall (3.82 V on MI as RL rises, then 1.08 V forward on a programmed bit's MI as VDD returns under PGM and PE)
      - serious
      - none in the macro for the first two: the datasheet forbids them and the sequencer never does them (its reset holds PE and PGM until VPP is at the read level); the long dip waits for the lockout
-     - modebreak bench (row mode_break_hv_stress, stretch: printed, gates nothing)
+     - modebreak bench (row mode_break_hv_stress, stretch: printed, gates nothing): 6.16 to 6.79 V on MI of the selected bit as PE falls, CI run of 8be8db7

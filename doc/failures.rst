@@ -487,3 +487,9 @@ whole circuit; later ones from the mends of the program path.
    and the stack coupled into PLV, whose driver is a 0.3/2 um PMOS. Fix: VDDOK at the top
    of the stack, its inner node tied low by VDDBAD. Same bench: 3.58 V at most through
    that dip (MP1b of an unselected bit).
+68. **The row latches went selected under PGM low at tt as well** (CI run of 8be8db7,
+   modepath bench): 2 wrong levels at 0.65 us, 4.66 V source to gate on MPC2 of row 5's
+   shifter, where the CI run of 3184d41 met at tt. The rows did not change; af_mode now
+   loads RL with one inverter, and we take it that RL's fall moved enough for the latch to
+   resolve the other way (not yet checked by a run). Cause as entry 63: OUT's hold is far weaker than the latch PMOS once VPP -
+   VMID passes its threshold, so the state is decided at the edge. Open with entry 63.

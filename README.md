@@ -144,40 +144,46 @@ builds the logic and runs `signoff run` on each configuration in `signoff/`.
 ## Results
 
 Every figure is from schematic netlists (estimated wire loads; nothing is drawn yet)
-and names its run. "CI run" is a full `.ci/run` of commit e00d075 on a clean clone with
-an empty HOME (it ended `SIGNOFF OPEN` in 86.9 minutes on 8 cores, with two or three
-other simulations beside it for its first hour; the commit after it changes documents
-and pending reasons only); "scratch run" is a deck run outside signoff with the corner
-header that signoff writes. A row marked pending is in `signoff/pending` with its reason.
+and names its run. "CI run" is a full `.ci/run` of commit 8be8db7 on a clean clone with
+an empty HOME (it ended `SIGNOFF OPEN` in 112 minutes on 8 cores; the commit after it
+changes documents, pending reasons and comments only); "signoff sim" is one bench at one
+corner through `signoff sim`. A row marked pending is in `signoff/pending` with its
+reason, worst device and instant.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run | state |
 |---|---|---|---|---|---|---|---|---|
-| read_access | <= 20 ns | 9.84 | 10.86 | 9.98 | 9.36 | 13.06 | access, CI run | met |
-| read_access_10ns (stretch) | <= 10 ns | 9.84 | 10.86 | 9.98 | 9.36 | 13.06 | access, CI run | missed at ss_cold, fs_hot |
+| read_access | <= 20 ns | 9.84 | 10.86 | 9.98 | 9.36 | 13.05 | access, CI run | met |
+| read_access_10ns (stretch) | <= 10 ns | 9.84 | 10.86 | 9.98 | 9.36 | 13.05 | access, CI run | missed at ss_cold, fs_hot |
 | read1_20k, read1_50k (stretch), wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read1, CI run | met |
 | read1_20k_mismatch, 20 samples | 0 | 0 in every sample | | | 0 in every sample | | read1, CI run | met |
 | read0_leak at 125 C, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read0, CI run | met |
 | read0_leak_mismatch, 20 samples | 0 | 0 in every sample | | | | 0 in every sample | read0, CI run | met |
-| powerdown_leakage, 3.6 V, 125 C | <= 2 uA | 1.14 | 1.07 | 1.44 | 1.19 | 1.11 | leak, CI run | met |
+| powerdown_leakage, 3.6 V, 125 C | <= 2 uA | 0.95 | 0.90 | 1.30 | 1.04 | 0.93 | leak, CI run | met |
 | read_supply_current (reads 3 to 5) | <= 200 uA | 101.6 | | | | | iread, CI run | met |
-| program_hv_stress | <= 3.63 V | 4.02 | - | 4.19 | 4.24 | 3.82 | stress, CI run | pending |
-| program_unselected_oxide | <= 4.8 V | 3.82 | - | 3.79 | 3.90 | 3.72 | stress, CI run | pending (no value at ss_cold) |
-| read_intact_oxide | <= 1.5 V | 3.18 | 2.19 | 3.55 | 3.36 | 2.65 | read_stress, CI run | pending (power-up) |
-| program_current, 300 ohm / 1 kOhm | 0.8..1.2 mA | 0.920 / 0.907 | - | 0.967 / 0.958 | 0.870 / 0.854 | 0.954 / 0.939 | program, CI run | pending (no breakdown at ss_cold) |
-| program_neighbour_margin (own row) | >= 0 V | 0.249 | - | 0.131 | 0.303 | 0.122 | program, CI run | pending |
-| stress_forward_bias (own row) | <= 0.3 V | 0.81 | - | 0.79 | 0.88 | 0.66 | stress, CI run | pending |
-| stress_x_minus_f (own row) | <= 3.5 V | 3.95 | 2.93 | 4.02 | 4.17 | 3.40 | stress, CI run | pending |
+| program_hv_stress | <= 3.63 V | 3.90 | 3.50 | 4.19 | 4.25 | 3.82 | stress, CI run | pending |
+| program_unselected_oxide | <= 4.8 V | 3.82 | 3.32 | 3.82 | 3.88 | 3.72 | stress, CI run | met |
+| read_intact_oxide, power-up included | <= 1.5 V | 1.07 | 0.91 | 1.22 | 0.93 | 1.19 | read_stress, CI run | met |
+| program_current, 300 ohm / 1 kOhm | 0.8..1.2 mA | 0.920 / 0.907 | 0.869 / 0.850 | 0.967 / 0.958 | 0.870 / 0.854 | 0.954 / 0.939 | program, CI run | met |
+| program_neighbour_margin (own row) | >= 0 V | 0.240 | 0.113 | 0.131 | 0.303 | 0.122 | program, CI run | met |
+| stress_forward_bias (own row) | <= 0.3 V | 0.81 | 0.88 | 0.67 | 0.88 | 0.65 | stress, CI run | pending |
+| stress_x_minus_f (own row) | <= 3.5 V | 3.52 | 3.10 | 3.64 | 3.81 | 2.80 | stress, CI run | pending |
 | macro_function_tt, macro_function | 0 wrong bits | - | - | - | - | - | macro, CI run | pending |
 | mode_order, wrong levels | 0 | 0 | 0 | 0 | 0 | 0 | mode, CI run | met |
-| mode_exit_delay | >= 6.3 ns | 21.8 | 37.1 | 12.5 | 23.0 | 20.7 | mode, CI run | met |
-| mode_powerup | <= 0.5 V | 0.057 | 0.071 | 0.055 | 0.063 | 0.042 | mode, CI run | met |
+| mode_exit_delay | >= 6.3 ns | 10.8 | 15.0 | 9.5 | 8.7 | 16.3 | mode, CI run | met |
+| mode_powerup | <= 0.5 V | 0.042 | 0.049 | 0.038 | 0.046 | 0.037 | mode, CI run | met |
+| mode_path_order (own row), wrong levels | 0 | 2 | 2 | 0 | 0 | 2 | modepath, CI run | pending |
+| mode_path_hv_stress (own row) | <= 3.63 V | 4.66 | 4.39 | 4.22 | 4.27 | 4.88 | modepath, CI run | pending |
+| host_error_order (own row), wrong levels | 0 | 0 | 0 | 0 | 0 | 0 | hosterror, CI run | met |
+| host_error_hv_stress (own row) | <= 3.63 V | 3.93 | 3.39 | 4.22 | 4.27 | 3.82 | hosterror, CI run | pending |
+| mode_break_hv_stress (own row, stretch) | <= 3.63 V | 6.47 | 6.16 | 6.77 | 6.16 | 6.79 | modebreak, CI run | listed, gates nothing |
 | filament_intact | <= 1 nA | | | 0.0069 (worst) | | | filament, CI run | met |
 
-A dash is a run with no value: at ss_cold the column shifter takes the wrong state and
-the oxide never breaks in the program and stress benches (doc/failures.rst, entry 38),
-and the macro job was cut at 20 minutes at every corner. The
-worst device and instant of each miss are in `signoff/pending`; every read_stress miss
-lies 55 to 67 ns into the power-up.
+A dash is a run with no value: the macro job was cut at 20 minutes at every corner. The
+modepath misses are the row latches under PGM low (doc/failures.rst, entries 63 and 68)
+and GISO's overshoot at PE's rise (entry 61), which is also the worst of the hosterror
+bench; through its two VDD dips that bench's largest figure at tt is 3.69 V (signoff
+sim, scratch windows of `scripts/stress.py`). The modebreak figure is MI of the
+selected bit as PE falls at full VPP.
 
 ### Mode benches
 
@@ -232,20 +238,28 @@ The power-up's is entry 57. Each run takes 18 to 29 seconds.
 
 ## Time per run
 
-CI run, one core a run, eight at once (minutes, from each run's files):
+CI run of 8be8db7, one core a run, eight at once (minutes, from each run's files):
 
 | bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | `minutes` |
 |---|---|---|---|---|---|---|
-| access | 15.4 | 16.7 | 15.2 | 13.8 | 11.7 | 30 |
-| stress | 22.5 | 21.9 | 21.6 | 23.6 | 21.2 | 35 |
-| read_stress | 25.2 | 27.5 | 23.7 | 28.9 | 24.8 | 35 |
-| program | 5.1 | 5.3 | 4.9 | 5.7 | 4.4 | 25 |
-| leak | 3.8 | 3.7 | 4.6 | 3.5 | 5.2 | 20 |
-| iread | 15.9 | | | | | 30 |
+| access | 13.0 | 14.2 | 10.4 | 14.4 | 10.5 | 30 |
+| stress | 32.6 | 33.9 | 27.7 | 33.5 | 27.3 | 45 |
+| read_stress | 34.2 | 36.4 | 30.4 | 36.6 | 28.0 | 45 |
+| program | 5.9 | 6.3 | 5.1 | 6.6 | 5.2 | 25 |
+| leak | 3.7 | 3.9 | 2.8 | 3.6 | 3.4 | 20 |
+| iread | 19.2 | | | | | 30 |
+| modepath | 9.3 | 9.8 | 7.7 | 10.3 | 7.8 | 20 |
+| hosterror | 12.4 | 13.4 | 11.3 | 14.8 | 11.2 | 20 |
+| modebreak | 13.2 | 14.6 | 12.2 | 14.6 | 11.8 | 20 |
 | macro | 20 (cut) | 20 (cut) | 20 (cut) | 20 (cut) | 20 (cut) | 20 |
 
-read0 and read1 take about 1 minute a run (45 runs each with the samples), mode
-0.2 minutes, filament under a second.
+read_stress and stress now take 28 to 37 minutes, so their budget is 45 minutes (the
+earlier 35 cut read_stress at sf_cold). The whole of CI took 112 of its 120 minutes;
+CI's aim of 30 minutes needs the cheaper periphery and pin edges that the macro job
+needs too.
+
+read0 and read1 take about 1.3 minutes a run (45 runs each with the samples), mode
+0.3 minutes, filament under a second.
 
 The whole macro job needs about 130 us. With 9 ns steps in quiet time behind the
 macro deck's pin guard, a 5.5 us pulse takes 33 seconds and each program about 5
