@@ -4,9 +4,12 @@
 * level is asked: WL (VPP or not), BL (VPP or not, and never while VPP is within 1 V of VMID),
 * SL (above VMID - 0.6 V or under 0.3 V), GISO and PWISO (VMID or not)
 .control
-let errors = 0
+* start the count from the table's shape: a missing line leaves errors unset, so no
+* figure is printed, and a line of the wrong length adds 1000
+let nt = length(ts)
+let errors = 1000*((length(e_wl5) ne nt) + (length(e_wl10) ne nt) + (length(e_bl5) ne nt) + (length(e_bl3) ne nt) + (length(e_sl5) ne nt) + (length(e_sl3) ne nt) + (length(e_giso5) ne nt) + (length(e_giso10) ne nt) + (length(e_pw5) ne nt))
 let k = 0
-while k lt length(ts)
+while k lt nt
   let tk = ts[k]
   meas tran vp find v(vpp) at=$&tk
   meas tran vm find v(vmid) at=$&tk

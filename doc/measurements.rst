@@ -33,3 +33,29 @@ prints the figures of the stress rows. Each figure is a maximum over every time 
   missing from the raw file is an error, never 0 V.
 - Any error (missing file, unread line, unknown subcircuit, garbled or short raw file, no
   device, empty time) prints ``stress.py: error: ...`` and exits with status 2.
+
+Mode levels
+===========
+
+``benches/mode_levels.inc`` gives the ``errors`` figure of the modepath and hosterror
+benches. At each time of ``ts`` it compares nine nodes with the deck's table, one line a
+node: 1 where the node must sit near its upper rail, 0 near the lower, 2 where no level is
+asked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - counted as 1 when
+   * - WL of rows 5 and 10
+     - above VPP - 0.3 V
+   * - BL5, BL3
+     - above VPP - 0.3 V with VPP more than 1 V over VMID
+   * - SL5, SL3
+     - above VMID - 0.6 V
+   * - GISO of rows 5 and 10, PWISO of row 5
+     - above VMID - 0.3 V
+
+A missing table line leaves the figure unprinted, so its row fails; a line of the wrong
+length adds 1000. Tests in ``tests/test_mode_levels.py`` run the check on set voltages in
+``tests/cases/mode_levels/levels.sp``.

@@ -132,7 +132,8 @@ project now ends `SIGNOFF OPEN` (everything that fails is on the pending list).
                   # through the sequencer and reads all 128 back, printing the bit map and bit_errors
                   # (bench limit raised to four hours here; not yet run to its end with the mode
                   # ordered by the pins, see Time per run)
-    make test     # installs pytest and numpy, then runs the stress script's tests (pytest)
+    make test     # installs pytest and numpy, then runs the tests of the stress script and
+                  # of the mode level check (pytest)
                   # and the sequencer's self-checking Icarus bench
 
 Also: `make sim BENCH=read1 CORNER=ss_cold` (one bench at one corner),
@@ -280,7 +281,8 @@ and stopped at 78.57 us after 70.7 minutes, in the mode entry for bit (9, 1).
 - `rtl/af_seq.sv`: the program-and-verify sequencer; `benches/macro_job.sv`: the bench
   logic of the whole-macro run (16 programs, 16 reads) around it.
 - `benches/`: plain ngspice decks, one a bench; `scripts/stress.py`: the stress
-  figures (product code, tests in `tests/test_stress.py`).
+  figures (product code, tests in `tests/test_stress.py`); `benches/mode_levels.inc`:
+  the level check of the mode benches (tests in `tests/test_mode_levels.py`).
 - `signoff/adafuse.toml` (includes the locked `signoff/adafuse.limits.toml`),
   `signoff/pending`.
 - `doc/blocks.rst`: how each block works; `doc/design_review.rst`: the review table (failing case, severity, fix, test or run);
