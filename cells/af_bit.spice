@@ -1,12 +1,16 @@
 .subckt af_bit F SL BL WL SELH S GISO PWISO VMID VPP VSS
 * junction areas ad = as = W*0.34u, pd = ps = 2*(W+0.34u)
 * MP1a: output device of the program-current mirror (gate WL = VGL on the selected
-* row in program). W = 10 x the limiter's diode device: 1 mA at Vsg near 2 V;
-* L = 0.6u, longer than minimum, for matching with the diode device and output resistance.
-XMP1a X WL BL VPP sg13_hv_pmos w=12u l=0.6u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+* row in program), ten fingers each equal to the limiter's diode device MDIO. Match by
+* finger, not by width: one 12 um finger carries 6 to 8% less per micron than a 1.2 um one.
+* It works in triode at program level; L = 0.45u keeps Vsg at 1 mA between 1.9 and 2.8 V.
+* Areas of ng = 10 from the kit's formula (outer sources, shared drains).
+XMP1a X WL BL VPP sg13_hv_pmos w=12u l=0.45u ng=10 ad=2.28p as=2.64p pd=15.8u ps=18.8u
 * MP1b: cascode of the mirror, gate on VMID, own n-well tied to X (its drain F falls
-* far below VPP after breakdown). Twice MP1a's width: 1 mA at Vsg near 1.7 V leaves
-* MP1a saturated and keeps X - F under 3.6 V once F has collapsed.
+* far below VPP after breakdown). Twice MP1a's width: 1 mA at Vsg near 1.7 V keeps
+* X - F under 3.6 V once F has collapsed. Keep it one finger: ten, like MDC, gain under
+* 1% of the ratio but take 45% off F's junction, and F, floating while another row
+* enters program, is then kicked 0.13 V further under ground (stress bench, sf_cold).
 XMP1b F VMID X X sg13_hv_pmos w=24u l=0.45u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 * DW1b: MP1b's own n-well (26 x 3.2 um, 1 um beyond the device) to the substrate. The kit has no
 * plain n-well diode model: an isolbox with its p-well on the well itself leaves only its

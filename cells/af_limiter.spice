@@ -4,29 +4,33 @@
 * L DOMAIN: REFERENCE AND MIRRORS
 * MR: reference diode, 10 uA at Vgs near 1 V; long (2 um) for matching and low Vt spread
 XMR IREF IREF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* MNS: 10 x MR (100 uA), same L
-XMNS U1 IREF VSS VSS sg13_hv_nmos w=20u l=2u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+* MNS: 10 x MR (100 uA), ten fingers each equal to MR: one 20 um device ran 2% low cold
+* and 4% high hot
+XMNS U1 IREF VSS VSS sg13_hv_nmos w=20u l=2u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u
 * MSWL: the 100 uA flows only while LEN is high (program mode and VPP at program
 * level); started earlier, the mirror cannot conduct and pulls VGL under VMID
 XMSWL U LEN U1 VSS sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-* MNC: cascode gated from VRB: holds U near 0.9 V so MNS sees about MR's drain voltage,
-* and takes the drop up to the crossing node W (about 2.5 V)
+* MNC: cascode gated from VRB: holds U at 0.6 to 0.9 V, towards MR's drain voltage,
+* and takes the drop up to the crossing node W (0.8 to 2.6 V)
 XMNC W VRB U VSS sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 * MWK: holds W at VMID while LEN is low, so that MNC and the crossing never see more
-* than VMID while VPP ramps with the mirror off
-XMWK W LEN VMID VMID sg13_hv_pmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* than VMID while VPP ramps with the mirror off. At program level the mirror's diode and
+* the crossing still carry 14 to 48 uA into it: 4 um keeps W within 0.06 V of VMID
+* (0.5 um let W rise 0.33 V over VMID).
+XMWK W LEN VMID VMID sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * CROSSING
-* MX2, MX1: diode-connected PMOS in own n-wells tied to their sources, 100 uA at about
-* 1.2 V each: W sits about 2.4 V under VGL (2.0 V at ss_cold, 2.9 V at ff_hot)
-XMX2 W W W1 W1 sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMX1 W1 W1 VGL VGL sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* MX2, MX1: diode-connected PMOS in own n-wells tied to their sources, 100 uA at 1.1 to
+* 1.3 V each: W sits 2.2 to 2.6 V under VGL. Narrower (4 um, 1.45 V each at ss and 125 C)
+* they left W at 0.3 V there: MNC and MNS fell out of saturation and the reference lost 18%.
+XMX2 W W W1 W1 sg13_hv_pmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMX1 W1 W1 VGL VGL sg13_hv_pmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * H DOMAIN: THE MIRROR'S DIODE, ONE TENTH OF THE BIT'S PROGRAM PATH
 * MDC: replica of MP1b (24u/10), gate VMID, own n-well at its source
 XMDC VGL VMID Y Y sg13_hv_pmos w=2.4u l=0.45u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-* MDIO: replica of MP1a (12u/10, same L), gate and the mirror's output VGL
-XMDIO Y VGL R2 VPP sg13_hv_pmos w=1.2u l=0.6u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* MDIO: replica of one of MP1a's ten fingers, gate and the mirror's output VGL
+XMDIO Y VGL R2 VPP sg13_hv_pmos w=1.2u l=0.45u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 * RBLR: replica of the column wire, drawn in Metal2 at one tenth of the bit line's
 * width: the bit line runs 16 rows of 12 um (192 um, 1 um wide, 0.088 ohm/sq: 17 ohm)
 RBLR R2 R1 169
@@ -34,14 +38,15 @@ RBLR R2 R1 169
 XMBR R1 VMID VPP VPP sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * MPU: holds VGL at VPP while the mirror is off, so unselected word-line pass devices
 * (gate VMID) stay off as VPP ramps; under a microampere, which the mirror's 100 uA
-* hardly notices
+* hardly notices. At program level the diode and the crossing take VGL down to 1.3 to
+* 1.7 V under VPP, still far over VMID.
 XMPU VGL VMID VPP VPP sg13_hv_pmos w=0.3u l=40u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * WELL JUNCTIONS
-* own n-wells of MX1, MX2 (about 6.5 x 3.5 um) and MDC (about 5 x 3.5 um) to the
+* own n-wells of MX1, MX2 (about 10.5 x 3.5 um) and MDC (about 5 x 3.5 um) to the
 * substrate: an isolbox with its p-well on the well leaves only its nBuLay diode (ddnwpsub), the nearest model
-XDX1 VGL VGL VSS isolbox w=6.5u l=3.5u
-XDX2 W1 W1 VSS isolbox w=6.5u l=3.5u
+XDX1 VGL VGL VSS isolbox w=10.5u l=3.5u
+XDX2 W1 W1 VSS isolbox w=10.5u l=3.5u
 XDDC Y Y VSS isolbox w=5u l=3.5u
 
 * SENSE BIAS

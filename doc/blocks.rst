@@ -1,8 +1,8 @@
 Block notes
 ===========
 
-How the blocks work, beyond the reason for each size beside its device. Junction areas of every device follow ad = as = W*0.34u,
-pd = ps = 2*(W+0.34u).
+How the blocks work, beyond the reason for each size beside its device. Junction areas of every single-finger device follow
+ad = as = W*0.34u, pd = ps = 2*(W+0.34u); those of ten fingers (ng = 10) follow the kit's own formula.
 
 af_bit
 ~~~~~~
@@ -32,6 +32,13 @@ Program-current limiter and read-current bias. IREF (10 uA from the bench) is mi
 x10 to 100 uA for the program mirror while LEN is high, and x0.7 to 7 uA for the sense
 bias always. VGL, the gate voltage of the mirror's diode, is carried by the selected
 word line to MP1a: 1 mA in the bit (ratio 10).
+
+Both mirrors are matched by finger, not by width. MNS is ten fingers each equal to MR,
+and the bit's MP1a is ten fingers each equal to the diode MDIO, because the kit's devices
+carry a current per micron that depends on their width. MDIO and MP1a work in triode at
+program level, and the cascodes MDC and MP1b set their drain voltages alike. The crossing diodes MX1 and MX2 drop 2.2 to 2.6 V together, so that the cascode
+MNC sees under 2.7 V and MNS stays in saturation at slow transistors and 125 C, where
+VGL is lowest.
 
 af_vppdet
 ~~~~~~~~~

@@ -4,7 +4,7 @@ Design review
 Findings of the plan's design review (R1 to R10), of its second round against the
 first whole circuit (R11 to R20), of the review of that revision (R21 to R25), of the
 mended program path and its check (R26 to R40), the four cases of the second reading
-of the netlists, and the host errors that our mode benches found (host 1 to 3). Each row gives the failing case, its severity, the fix or the reason for
+of the netlists, the host errors that our mode benches found (host 1 to 3), and the program current at slow transistors and 125 C (program 1). Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Runs are on schematic netlists with estimated
 wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside signoff.
 
@@ -237,3 +237,8 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
      - serious
      - none in the macro for the first two: the datasheet forbids them and the sequencer never does them (its reset holds PE and PGM until VPP is at the read level); the long dip waits for the lockout
      - modebreak bench (row mode_break_hv_stress, stretch: printed, gates nothing): 6.16 to 6.79 V on MI of the selected bit as PE falls, CI run of 8be8db7
+   * - program 1
+     - ss, 125 C, lowest supplies: 0.77 mA in the bit
+     - minor
+     - reference leg given headroom (8 um crossing diodes, MP1a at 0.45 um); mirrors matched by finger
+     - program bench, row program_current_ss_hot

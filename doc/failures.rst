@@ -493,3 +493,31 @@ whole circuit; later ones from the mends of the program path.
    loads RL with one inverter, and we take it that RL's fall moved enough for the latch to
    resolve the other way (not yet checked by a run). Cause as entry 63: OUT's hold is far weaker than the latch PMOS once VPP -
    VMID passes its threshold, so the state is decided at the edge. Open with entry 63.
+69. **Program current 0.77 mA at slow transistors, 125 C and the lowest supplies**
+   (program bench, signoff sim at ss_cold with 125 C: 0.771 mA with the 1 kOhm filament,
+   0.781 mA with 300 ohm). The five corners did not show it, since their one slow corner
+   is cold. Two causes. The limiter's reference leg ran out of headroom there: MDIO, deep
+   in triode, needed 2.87 V under its source, the two 4 um crossing diodes took 1.45 V
+   each, so W sat at 0.32 V, MNC and MNS left saturation and the reference carried 83 uA.
+   And at every corner the bit carried 9.1 to 9.5 times the replica's current, not 10:
+   each replica was one narrow device against one wide one, and the kit's PMOS carries 6
+   to 8% less per micron at 12 um than at 1.2 um (its NMOS, MNS against MR, 2% less cold
+   and 4% more hot). Scratch DC of the limiter with one bit path at seven process and
+   temperature corners found both; the tries below are on it and on signoff sim runs.
+
+   - The crossing diodes four times wider alone brought the reference back (98 uA) but
+     put 3.37 V between MP1a's gate and source at that corner, against 3.05 V at most
+     before. Not taken.
+   - MP1a, MP1b and MNS as ten fingers each equal to their replica, MP1a and MDIO at
+     0.45 um, crossing diodes 8 um: 0.935 mA at the corner, but X - F of the programmed
+     bit (5, 5) rose from 3.81 to 3.94 V at sf_cold and the limiter's MNC saw 3.90 V
+     drain to bulk at fs_hot, against 3.82 V (stress bench). The fingered MP1b took 45%
+     off F's junction, and F, floating while another row enters program, is kicked
+     further under ground by GISO's fall. With LEN low at program level, the mirror's
+     diode and the wider crossing carry 14 to 48 uA into MWK, which let W rise up to
+     0.33 V over VMID.
+   - Fix: MP1a (ten fingers of MDIO, both 0.45 um long) and MNS (ten fingers of MR); MP1b
+     stays one device, which costs under 1% of the ratio; crossing diodes 8 um; MWK 4 um,
+     so W stays within 0.06 V of VMID with LEN low. The bit's Vsg at 1 mA is 1.95 to
+     2.74 V over the corners, under its earlier figure at each. Scratch DC: reference 96.8
+     to 99.0 uA, ratio 9.81 to 10.03, W 0.83 to 2.62 V in the pulse.
