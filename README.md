@@ -118,7 +118,9 @@ Where this design departs from the plan (architecture, sections 4 and 6), and wh
   down under the H domain, which keeps its state at that VPP, and put 6.22 V on MI
   (doc/failures.rst, entry 66). The change had a fresh review before it was built
   (doc/design_review.rst, host 2).
-- Power-down means RE, PGM, PE and PP low and the reference IREF off.
+- Power-down means RE, PGM, PE and PP low, VDD on, and the reference IREF off. VDD must
+  stay on while the read supply is up: with VDD off the input shifters draw current far
+  above the powered-down limit.
 
 ## Set-up and the two commands
 
