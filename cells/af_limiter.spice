@@ -15,9 +15,9 @@ XMSWL U LEN U1 VSS sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=
 XMNC W VRB U VSS sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 * MWK: holds W at VMID while LEN is low, so that MNC and the crossing never see more
 * than VMID while VPP ramps with the mirror off. At program level the mirror's diode and
-* the crossing still carry 14 to 48 uA into it: 4 um keeps W within 0.06 V of VMID
+* the crossing still carry 14 to 46 uA into it: 2 um keeps W within 0.11 V of VMID
 * (0.5 um let W rise 0.33 V over VMID).
-XMWK W LEN VMID VMID sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMWK W LEN VMID VMID sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * CROSSING
 * MX2, MX1: diode-connected PMOS in own n-wells tied to their sources, 100 uA at 1.1 to

@@ -514,10 +514,16 @@ whole circuit; later ones from the mends of the program path.
      drain to bulk at fs_hot, against 3.82 V (stress bench). The fingered MP1b took 45%
      off F's junction, and F, floating while another row enters program, is kicked
      further under ground by GISO's fall. With LEN low at program level, the mirror's
-     diode and the wider crossing carry 14 to 48 uA into MWK, which let W rise up to
+     diode and the wider crossing carry 12 to 38 uA into MWK, which let W rise up to
      0.33 V over VMID.
+   - MP1b back to one device and MWK 4 um (W within 0.06 V of VMID): the stress bench
+     came back to its earlier figures (X - F 3.82 V at sf_cold, MNC 3.70 V at fs_hot),
+     but the modepath runs at ss_cold and fs_hot stopped with no convergent step as PLV
+     fell with the supply (0.86 and 0.98 us), where af_mode's PPW stack nodes follow PLV
+     down (CI run of 5019b1c). The same runs with MWK 2 um or 0.5 um, or with 4 um
+     crossing diodes, ran through.
    - Fix: MP1a (ten fingers of MDIO, both 0.45 um long) and MNS (ten fingers of MR); MP1b
-     stays one device, which costs under 1% of the ratio; crossing diodes 8 um; MWK 4 um,
-     so W stays within 0.06 V of VMID with LEN low. The bit's Vsg at 1 mA is 1.95 to
+     stays one device, which costs under 1% of the ratio; crossing diodes 8 um; MWK 2 um,
+     so W stays within 0.11 V of VMID with LEN low. The bit's Vsg at 1 mA is 1.95 to
      2.74 V over the corners, under its earlier figure at each. Scratch DC: reference 96.8
      to 99.0 uA, ratio 9.81 to 10.03, W 0.83 to 2.62 V in the pulse.
