@@ -241,4 +241,4 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
      - ss, 125 C, lowest supplies: 0.77 mA in the bit
      - minor
      - reference leg given headroom (8 um crossing diodes, MP1a at 0.45 um); mirrors matched by finger
-     - program bench, row program_current_ss_hot
+     - program bench, row program_current_ss_hot: 0.93 mA, CI run of 64f6fd9

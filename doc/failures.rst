@@ -526,4 +526,7 @@ whole circuit; later ones from the mends of the program path.
      stays one device, which costs under 1% of the ratio; crossing diodes 8 um; MWK 2 um,
      so W stays within 0.11 V of VMID with LEN low. The bit's Vsg at 1 mA is 1.95 to
      2.74 V over the corners, under its earlier figure at each. Scratch DC: reference 96.8
-     to 99.0 uA, ratio 9.81 to 10.03, W 0.83 to 2.62 V in the pulse.
+     to 99.0 uA, ratio 9.81 to 10.03, W 0.83 to 2.62 V in the pulse. CI run of 64f6fd9:
+     0.926 mA at ss_cold with 125 C, 0.930 to 0.991 mA at the five corners, and the
+     stress, modepath and hosterror figures within 0.03 V of the CI run of 8be8db7 (MNC at
+     fs_hot 3.75 V, from 3.82 V).

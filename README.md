@@ -147,29 +147,30 @@ builds the logic and runs `signoff run` on each configuration in `signoff/`.
 ## Results
 
 Every figure is from schematic netlists (estimated wire loads; nothing is drawn yet)
-and names its run. "CI run" is a full `.ci/run` of commit 8be8db7 on a clean clone with
-an empty HOME (it ended `SIGNOFF OPEN` in 112 minutes on 8 cores; the commit after it
-changes documents, pending reasons and comments only); "signoff sim" is one bench at one
+and names its run. "CI run" is a full `.ci/run` of commit 64f6fd9 on a clean clone with
+an empty HOME (it ended `SIGNOFF OPEN` in 93 minutes on 8 cores; the commit after it
+changes documents and pending reasons only); "signoff sim" is one bench at one
 corner through `signoff sim`. A row marked pending is in `signoff/pending` with its
 reason, worst device and instant.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run | state |
 |---|---|---|---|---|---|---|---|---|
-| read_access | <= 20 ns | 9.84 | 10.86 | 9.98 | 9.36 | 13.05 | access, CI run | met |
-| read_access_10ns (stretch) | <= 10 ns | 9.84 | 10.86 | 9.98 | 9.36 | 13.05 | access, CI run | missed at ss_cold, fs_hot |
+| read_access | <= 20 ns | 9.83 | 10.85 | 9.98 | 9.36 | 13.05 | access, CI run | met |
+| read_access_10ns (stretch) | <= 10 ns | 9.83 | 10.85 | 9.98 | 9.36 | 13.05 | access, CI run | missed at ss_cold, fs_hot |
 | read1_20k, read1_50k (stretch), wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read1, CI run | met |
 | read1_20k_mismatch, 20 samples | 0 | 0 in every sample | | | 0 in every sample | | read1, CI run | met |
 | read0_leak at 125 C, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | read0, CI run | met |
 | read0_leak_mismatch, 20 samples | 0 | 0 in every sample | | | | 0 in every sample | read0, CI run | met |
-| powerdown_leakage, 3.6 V, 125 C | <= 2 uA | 0.95 | 0.90 | 1.30 | 1.04 | 0.93 | leak, CI run | met |
+| powerdown_leakage, 3.6 V, 125 C | <= 2 uA | 0.95 | 0.90 | 1.33 | 1.03 | 0.92 | leak, CI run | met |
 | read_supply_current (reads 3 to 5) | <= 200 uA | 101.6 | | | | | iread, CI run | met |
-| program_hv_stress | <= 3.63 V | 3.90 | 3.50 | 4.19 | 4.25 | 3.82 | stress, CI run | pending |
-| program_unselected_oxide | <= 4.8 V | 3.82 | 3.32 | 3.82 | 3.88 | 3.72 | stress, CI run | met |
+| program_hv_stress | <= 3.63 V | 3.90 | 3.52 | 4.19 | 4.25 | 3.83 | stress, CI run | pending |
+| program_unselected_oxide | <= 4.8 V | 3.84 | 3.34 | 3.74 | 3.90 | 3.74 | stress, CI run | met |
 | read_intact_oxide, power-up included | <= 1.5 V | 1.07 | 0.91 | 1.22 | 0.93 | 1.19 | read_stress, CI run | met |
-| program_current, 300 ohm / 1 kOhm | 0.8..1.2 mA | 0.920 / 0.907 | 0.869 / 0.850 | 0.967 / 0.958 | 0.870 / 0.854 | 0.954 / 0.939 | program, CI run | met |
-| program_neighbour_margin (own row) | >= 0 V | 0.240 | 0.113 | 0.131 | 0.303 | 0.122 | program, CI run | met |
-| stress_forward_bias (own row) | <= 0.3 V | 0.81 | 0.88 | 0.67 | 0.88 | 0.65 | stress, CI run | pending |
-| stress_x_minus_f (own row) | <= 3.5 V | 3.52 | 3.10 | 3.64 | 3.81 | 2.80 | stress, CI run | pending |
+| program_current, 300 ohm / 1 kOhm | 0.8..1.2 mA | 0.974 / 0.959 | 0.957 / 0.930 | 0.991 / 0.984 | 0.963 / 0.940 | 0.980 / 0.967 | program, CI run | met |
+| program_current_ss_hot (own row), ss at 125 C, 300 ohm / 1 kOhm | 0.8..1.2 mA | | 0.951 / 0.926 | | | | program, CI run | met |
+| program_neighbour_margin (own row) | >= 0 V | 0.242 | 0.096 | 0.131 | 0.278 | 0.123 | program, CI run | met |
+| stress_forward_bias (own row) | <= 0.3 V | 0.82 | 0.88 | 0.67 | 0.88 | 0.66 | stress, CI run | pending |
+| stress_x_minus_f (own row) | <= 3.5 V | 3.53 | 3.13 | 3.63 | 3.82 | 2.80 | stress, CI run | pending |
 | macro_function_tt, macro_function | 0 wrong bits | - | - | - | - | - | macro, CI run | pending |
 | mode_order, wrong levels | 0 | 0 | 0 | 0 | 0 | 0 | mode, CI run | met |
 | mode_exit_delay | >= 6.3 ns | 10.8 | 15.0 | 9.5 | 8.7 | 16.3 | mode, CI run | met |
@@ -177,15 +178,16 @@ reason, worst device and instant.
 | mode_path_order (own row), wrong levels | 0 | 2 | 2 | 0 | 0 | 2 | modepath, CI run | pending |
 | mode_path_hv_stress (own row) | <= 3.63 V | 4.66 | 4.39 | 4.22 | 4.27 | 4.88 | modepath, CI run | pending |
 | host_error_order (own row), wrong levels | 0 | 0 | 0 | 0 | 0 | 0 | hosterror, CI run | met |
-| host_error_hv_stress (own row) | <= 3.63 V | 3.93 | 3.39 | 4.22 | 4.27 | 3.82 | hosterror, CI run | pending |
-| mode_break_hv_stress (own row, stretch) | <= 3.63 V | 6.47 | 6.16 | 6.77 | 6.16 | 6.79 | modebreak, CI run | listed, gates nothing |
+| host_error_hv_stress (own row) | <= 3.63 V | 3.93 | 3.39 | 4.22 | 4.27 | 3.76 | hosterror, CI run | pending |
+| mode_break_hv_stress (own row, stretch) | <= 3.63 V | 6.48 | 6.17 | 6.78 | 6.17 | 6.80 | modebreak, CI run | listed, gates nothing |
 | filament_intact | <= 1 nA | | | 0.0069 (worst) | | | filament, CI run | met |
 
 A dash is a run with no value: the macro job was cut at 20 minutes at every corner. The
 modepath misses are the row latches under PGM low (doc/failures.rst, entries 63 and 68)
 and GISO's overshoot at PE's rise (entry 61), which is also the worst of the hosterror
-bench; through its two VDD dips that bench's largest figure at tt is 3.69 V (signoff
-sim, scratch windows of `scripts/stress.py`). The modebreak figure is MI of the
+bench at tt and ff_hot; at sf_cold its worst is MI of bit (5, 5), drain to bulk, in the
+first VDD dip. Through its two VDD dips that bench's largest figure at tt is 3.69 V
+(signoff sim, scratch windows of `scripts/stress.py`). The modebreak figure is MI of the
 selected bit as PE falls at full VPP.
 
 ### Mode benches
@@ -206,60 +208,62 @@ source lines, GISO and PWISO against a table at set times.
 `benches/shifter.sp`: one selected and one unselected column path and a selected row
 path (1 pF word line, af_limiter) under af_vppdet's hold, through the power-up, program
 entry at the read level, the program supply's 60 ns ramp, exit, and VPP raised to
-program level with PGM low. Runs of `signoff sim ... shifter` on this commit, one a
+program level with PGM low. Runs of `signoff sim ... shifter` on commit 64f6fd9, one a
 corner (ss at 125 C and ff at -40 C through `--at temp`). The stress figures come from
-`scripts/stress.py --device` on the run.
+`scripts/stress.py --device` on the run, the first of them with `--window 0 2.4e-6`.
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss, 125 C | ff, -40 C |
 |---|---|---|---|---|---|---|---|
-| latch nodes off VMID in read, mV | 0.25 | 0.52 | 0.29 | 0.12 | 3.6 | 0.65 | 0.14 |
+| latch nodes off VMID in read, mV | 0.24 | 0.60 | 0.29 | 0.12 | 1.37 | 0.68 | 0.14 |
 | selected BL at program level, V | 6.60 | 6.27 | 6.93 | 6.27 | 6.93 | 6.27 | 6.93 |
 | unselected BL at program level, V | 3.30 | 3.07 | 3.40 | 3.20 | 3.53 | 3.07 | 3.40 |
-| selected WL under VPP (VGL), V | 2.73 | 2.73 | 2.82 | 2.42 | 3.24 | 3.06 | 2.31 |
-| VPP - VMID where RL falls, V | 1.38 | 1.50 | 1.25 | 1.36 | 1.35 | 1.39 | 1.33 |
+| selected WL under VPP (VGL), V | 2.37 | 2.47 | 2.36 | 2.16 | 2.72 | 2.96 | 2.06 |
+| VPP - VMID where RL falls, V | 1.38 | 1.50 | 1.24 | 1.36 | 1.35 | 1.39 | 1.33 |
 | VRB + 3.63 V less VPP as RL falls, V | 0.75 | 0.97 | 0.75 | 0.56 | 1.14 | 1.09 | 0.66 |
 | VPP - VMID where RL rises, V | 0.61 | 0.74 | 0.37 | 0.80 | 0.34 | 0.35 | 0.70 |
 | VPP - VMID where PLV rises, V | 1.92 | 2.19 | 1.58 | 1.91 | 1.80 | 1.82 | 1.89 |
 | VPP - VMID where PLV falls, V | 2.33 | 2.30 | 1.68 | 2.37 | 1.92 | 1.73 | 2.72 |
-| shifters, largest voltage between terminals, V | 3.356 | 3.199 | 3.624 | 3.623 | 3.591 | 3.200 | 3.626 |
-| the same, VPP raised with PGM low, V | 3.356 | 3.197 | 3.605 | 3.600 | 3.590 | 3.197 | 3.600 |
+| shifters, largest voltage between terminals up to 2.4 us, V | 3.687 | 3.200 | 3.957 | 3.945 | 3.591 | 3.200 | 3.985 |
+| the same, VPP raised with PGM low, V | 4.655 | 4.387 | 4.914 | 4.425 | 4.883 | 4.413 | 4.902 |
 | detector, largest voltage between terminals, V | 3.308 | 3.072 | 3.600 | 3.600 | 3.534 | 3.072 | 3.600 |
-| shifters, forward bias after the power-up, V | 0.469 | 0.308 | 0.393 | 0.582 | 0.278 | 0.347 | 0.492 |
-| shifters, forward bias in the power-up, V | 0.840 | 0.910 | 0.627 | 0.885 | 0.619 | 0.620 | 0.855 |
+| shifters, forward bias after the power-up, V | 0.464 | 0.446 | 0.396 | 0.587 | 0.390 | 0.375 | 0.492 |
+| shifters, forward bias in the power-up, V | 0.849 | 0.919 | 0.629 | 1.051 | 0.624 | 0.627 | 0.920 |
 | detector, forward bias, V | 0.008 | 0.008 | 0.014 | 0.024 | 0.006 | 0.007 | 0.011 |
 | PLV in the power-up, V | 0.31 | 0.39 | 0.19 | 0.38 | 0.21 | 0.26 | 0.32 |
-| RL under VMID, 30 to 100 ns, V | 0.07 | 0.26 | 0.07 | 0.06 | 0.17 | 0.28 | 0.05 |
+| RL under VMID, 30 to 100 ns, V | 0.07 | 0.27 | 0.07 | 0.05 | 0.17 | 0.27 | 0.05 |
 | detector current at program level, uA | 10.1 | 7.8 | 14.9 | 9.6 | 11.3 | 8.2 | 13.4 |
 | detector current in read, 1.5 us after a ramp, nA | 3.7 | 2.7 | 5.5 | 4.9 | 3.8 | 3.7 | 5.1 |
 
 RL falls during the ramp later than its DC threshold (0.45 to 1.06 V over the corners and
 a VMID of 2.7 to 3.6 V, scratch runs of the detector alone), and PLV falls early as VPP
-falls (its diode node follows VPP through a capacitor). Every shifter figure over 3.6 V
-is a kick of af_pgsel's output edge at a 3.6 V read supply. The forward bias after the
-power-up lies at program entry and exit at the read level (doc/failures.rst, entry 56).
-The power-up's is entry 57. Each run takes 18 to 29 seconds.
+falls (its diode node follows VPP through a capacitor). With VPP raised under PGM low the
+row shifter's latch goes selected, and its MPC2 sees 4.39 to 4.91 V from source to gate
+(doc/failures.rst, entries 63 and 68). Up to 2.4 us the largest figures over 3.63 V lie
+where PGM falls at the read level (1.9 us): MG2N of the selected column's shifter, drain
+to bulk, at tt, ff_hot and sf_cold and at ff with -40 C; not yet traced. The forward bias
+after the power-up lies at program entry and exit at the read level (doc/failures.rst,
+entry 56). The power-up's is entry 57. Each run takes 13 to 30 seconds.
 
 ## Time per run
 
-CI run of 8be8db7, one core a run, eight at once (minutes, from each run's files):
+CI run of 64f6fd9, one core a run, eight at once (minutes, from each run's files):
 
 | bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | `minutes` |
 |---|---|---|---|---|---|---|
-| access | 13.0 | 14.2 | 10.4 | 14.4 | 10.5 | 30 |
-| stress | 32.6 | 33.9 | 27.7 | 33.5 | 27.3 | 45 |
-| read_stress | 34.2 | 36.4 | 30.4 | 36.6 | 28.0 | 45 |
-| program | 5.9 | 6.3 | 5.1 | 6.6 | 5.2 | 25 |
-| leak | 3.7 | 3.9 | 2.8 | 3.6 | 3.4 | 20 |
-| iread | 19.2 | | | | | 30 |
-| modepath | 9.3 | 9.8 | 7.7 | 10.3 | 7.8 | 20 |
-| hosterror | 12.4 | 13.4 | 11.3 | 14.8 | 11.2 | 20 |
-| modebreak | 13.2 | 14.6 | 12.2 | 14.6 | 11.8 | 20 |
+| access | 11.7 | 12.8 | 10.0 | 12.9 | 9.0 | 30 |
+| stress | 24.3 | 26.0 | 21.1 | 26.0 | 20.9 | 45 |
+| read_stress | 26.6 | 28.5 | 22.7 | 30.8 | 23.2 | 45 |
+| program (ss_cold also at 125 C: 4.8) | 4.5 | 4.4 | 3.6 | 4.4 | 3.5 | 25 |
+| leak | 3.0 | 3.1 | 2.3 | 3.0 | 2.8 | 20 |
+| iread | 16.9 | | | | | 30 |
+| modepath | 7.5 | 8.0 | 6.2 | 8.7 | 6.7 | 20 |
+| hosterror | 10.0 | 11.8 | 9.8 | 12.8 | 9.7 | 20 |
+| modebreak | 12.7 | 14.0 | 11.3 | 14.0 | 11.6 | 20 |
 | macro | 20 (cut) | 20 (cut) | 20 (cut) | 20 (cut) | 20 (cut) | 20 |
 
-read_stress and stress now take 28 to 37 minutes, so their budget is 45 minutes (the
-earlier 35 cut read_stress at sf_cold). The whole of CI took 112 of its 120 minutes;
-CI's aim of 30 minutes needs the cheaper periphery and pin edges that the macro job
-needs too.
+read_stress and stress take 21 to 31 minutes against a budget of 45 minutes (an earlier
+35 cut read_stress at sf_cold). The whole of CI took 93 minutes; CI's aim of 30 minutes
+needs the cheaper periphery and pin edges that the macro job needs too.
 
 read0 and read1 take about 1.3 minutes a run (45 runs each with the samples), mode
 0.3 minutes, filament under a second.
