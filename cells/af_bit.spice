@@ -9,8 +9,8 @@ XMP1a X WL BL VPP sg13_hv_pmos w=12u l=0.45u ng=10 ad=2.28p as=2.64p pd=15.8u ps
 * MP1b: cascode of the mirror, gate on VMID, own n-well tied to X (its drain F falls
 * far below VPP after breakdown). Twice MP1a's width: 1 mA at Vsg near 1.7 V keeps
 * X - F under 3.6 V once F has collapsed. Keep it one finger: ten, like MDC, gain under
-* 1% of the ratio but take 45% off F's junction, and F, floating while another row
-* enters program, is then kicked 0.13 V further under ground (stress bench, sf_cold).
+* 1% of the ratio, but a programmed bit's X - F then rose 0.12 V, to 3.94 V, as another
+* row entered program (stress bench, sf_cold).
 XMP1b F VMID X X sg13_hv_pmos w=24u l=0.45u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 * DW1b: MP1b's own n-well (26 x 3.2 um, 1 um beyond the device) to the substrate. The kit has no
 * plain n-well diode model: an isolbox with its p-well on the well itself leaves only its

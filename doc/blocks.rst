@@ -36,9 +36,10 @@ word line to MP1a: 1 mA in the bit (ratio 10).
 Both mirrors are matched by finger, not by width. MNS is ten fingers each equal to MR,
 and the bit's MP1a is ten fingers each equal to the diode MDIO, because the kit's devices
 carry a current per micron that depends on their width. MDIO and MP1a work in triode at
-program level, and the cascodes MDC and MP1b set their drain voltages alike. The crossing diodes MX1 and MX2 drop 2.2 to 2.6 V together, so that the cascode
-MNC sees under 2.7 V and MNS stays in saturation at slow transistors and 125 C, where
-VGL is lowest.
+program level, and the cascodes MDC and MP1b set their drain voltages alike. In the
+pulse the crossing diodes MX1 and MX2 drop 2.2 to 2.6 V together, so that the cascode
+MNC sees under 2.7 V, and at slow transistors and 125 C, where VGL is lowest, the
+reference still carries 97 uA (scratch DC of the limiter with one bit path).
 
 af_vppdet
 ~~~~~~~~~

@@ -4,9 +4,11 @@ Design review
 Findings of the plan's design review (R1 to R10), of its second round against the
 first whole circuit (R11 to R20), of the review of that revision (R21 to R25), of the
 mended program path and its check (R26 to R40), the four cases of the second reading
-of the netlists, the host errors that our mode benches found (host 1 to 3), and the program current at slow transistors and 125 C (program 1). Each row gives the failing case, its severity, the fix or the reason for
-none, and the test or run that covers it. Runs are on schematic netlists with estimated
-wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside signoff.
+of the netlists, the host errors that our mode benches found (host 1 to 3), and the
+program current at slow transistors and 125 C (program 1). Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it.
+Runs are on schematic netlists with estimated wire loads; "CI run" means the last full
+``.ci/run``, "scratch" a deck outside signoff.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +43,7 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
      - No headroom for 1 mA through four PMOS
      - serious
      - path of bit-line driver, MP1a, MP1b only
-     - program bench ifuse_ma 0.854 to 0.967 mA at tt, ff_hot, sf_cold and fs_hot (CI run); no breakdown at ss_cold (pending)
+     - program bench ifuse_ma (row program_current) 0.930 to 0.991 mA at the five corners, CI run of 64f6fd9
    * - R6
      - Crossing PMOS with its n-well on VPP
      - serious
@@ -81,7 +83,7 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
      - Limiter reference at read level drags unselected word lines
      - serious
      - reference only with LEN (program and PLV from af_vppdet); VGL pulled weakly to VPP
-     - program bench: VGL 4.99 V against VMID 3.06 V during the ramp at ss_cold (scratch); stress pending
+     - VGL 1.3 to 1.7 V under VPP with LEN low at program level, far over VMID at seven corners (scratch DC of the limiter, 64f6fd9); stress pending
    * - R14, case 4
      - V_SLC follows VRB, neighbours forward-bias the well
      - serious
@@ -136,7 +138,7 @@ wire loads; "CI run" means the last full ``.ci/run``, "scratch" a deck outside s
      - Bit-line driver drop outside the mirror
      - serious
      - one-tenth replicas of driver and column wire in the mirror's diode
-     - program bench ifuse_ma (CI run, four corners)
+     - program bench ifuse_ma (rows program_current and program_current_ss_hot), CI run of 64f6fd9
    * - R25
      - Replica window without margin
      - minor

@@ -510,18 +510,21 @@ whole circuit; later ones from the mends of the program path.
      before. Not taken.
    - MP1a, MP1b and MNS as ten fingers each equal to their replica, MP1a and MDIO at
      0.45 um, crossing diodes 8 um: 0.935 mA at the corner, but X - F of the programmed
-     bit (5, 5) rose from 3.81 to 3.94 V at sf_cold and the limiter's MNC saw 3.90 V
-     drain to bulk at fs_hot, against 3.82 V (stress bench). The fingered MP1b took 45%
-     off F's junction, and F, floating while another row enters program, is kicked
-     further under ground by GISO's fall. With LEN low at program level, the mirror's
+     bit (5, 5) rose from 3.81 V (CI run of 8be8db7) to 3.94 V at sf_cold and the
+     limiter's MNC saw 3.90 V drain to bulk at fs_hot, against 3.82 V (stress bench,
+     signoff sim). With the fingered MP1b, as another row entered program (7.37 us), X of
+     that bit sat 0.11 V higher and its floating F 0.03 V lower; why X moved is not
+     traced. With LEN low at program level, the mirror's
      diode and the wider crossing carry 12 to 38 uA into MWK, which let W rise up to
      0.33 V over VMID.
    - MP1b back to one device and MWK 4 um (W within 0.06 V of VMID): the stress bench
-     came back to its earlier figures (X - F 3.82 V at sf_cold, MNC 3.70 V at fs_hot),
+     came back to its earlier figures (X - F 3.82 V at sf_cold, MNC 3.70 V at fs_hot,
+     signoff sim),
      but the modepath runs at ss_cold and fs_hot stopped with no convergent step as PLV
      fell with the supply (0.86 and 0.98 us), where af_mode's PPW stack nodes follow PLV
      down (CI run of 5019b1c). The same runs with MWK 2 um or 0.5 um, or with 4 um
-     crossing diodes, ran through.
+     crossing diodes, ran through (signoff sim). We chose 2 um by that run and did not
+     mend the stop's cause (see the last bullet).
    - Fix: MP1a (ten fingers of MDIO, both 0.45 um long) and MNS (ten fingers of MR); MP1b
      stays one device, which costs under 1% of the ratio; crossing diodes 8 um; MWK 2 um,
      so W stays within 0.11 V of VMID with LEN low. The bit's Vsg at 1 mA is 1.95 to
@@ -530,3 +533,6 @@ whole circuit; later ones from the mends of the program path.
      0.926 mA at ss_cold with 125 C, 0.930 to 0.991 mA at the five corners, and the
      stress, modepath and hosterror figures within 0.03 V of the CI run of 8be8db7 (MNC at
      fs_hot 3.75 V, from 3.82 V).
+   - Open: the modepath stop as PLV falls is not traced to its cause. af_mode's PPW
+     stack nodes were seen following PLV down at the instant of the stop; MWK's width
+     only moved the step sequence, so another change may meet the same stop.

@@ -148,8 +148,8 @@ builds the logic and runs `signoff run` on each configuration in `signoff/`.
 
 Every figure is from schematic netlists (estimated wire loads; nothing is drawn yet)
 and names its run. "CI run" is a full `.ci/run` of commit 64f6fd9 on a clean clone with
-an empty HOME (it ended `SIGNOFF OPEN` in 93 minutes on 8 cores; the commit after it
-changes documents and pending reasons only); "signoff sim" is one bench at one
+an empty HOME (it ended `SIGNOFF OPEN` in 93 minutes on 8 cores; the commits after it
+change documents, pending reasons and one comment only); "signoff sim" is one bench at one
 corner through `signoff sim`. A row marked pending is in `signoff/pending` with its
 reason, worst device and instant.
 
