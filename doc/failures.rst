@@ -514,15 +514,13 @@ whole circuit; later ones from the mends of the program path.
      limiter's MNC saw 3.90 V drain to bulk at fs_hot, against 3.82 V (stress bench,
      signoff sim). With the fingered MP1b, as another row entered program (7.37 us), X of
      that bit sat 0.11 V higher and its floating F 0.03 V lower; why X moved is not
-     traced. With LEN low at program level, the mirror's
-     diode and the wider crossing carry 12 to 38 uA into MWK, which let W rise up to
-     0.33 V over VMID.
+     traced. With LEN low at program level, the mirror's diode and the wider crossing
+     carry 12 to 38 uA into MWK, which let W rise up to 0.33 V over VMID.
    - MP1b back to one device and MWK 4 um (W within 0.06 V of VMID): the stress bench
      came back to its earlier figures (X - F 3.82 V at sf_cold, MNC 3.70 V at fs_hot,
-     signoff sim),
-     but the modepath runs at ss_cold and fs_hot stopped with no convergent step as PLV
-     fell with the supply (0.86 and 0.98 us), where af_mode's PPW stack nodes follow PLV
-     down (CI run of 5019b1c). The same runs with MWK 2 um or 0.5 um, or with 4 um
+     signoff sim), but the modepath runs at ss_cold and fs_hot stopped with no convergent
+     step as PLV fell with the supply (0.86 and 0.98 us), where af_mode's PPW stack nodes
+     follow PLV down (CI run of 5019b1c). The same runs with MWK 2 um or 0.5 um, or with 4 um
      crossing diodes, ran through (signoff sim). We chose 2 um by that run and did not
      mend the stop's cause (see the last bullet).
    - Fix: MP1a (ten fingers of MDIO, both 0.45 um long) and MNS (ten fingers of MR); MP1b
